@@ -1,0 +1,36 @@
+# Moolark channel build
+#   make            netlists of the leaf cells and the d_cosim library
+#   make test       pytest on the measurement package
+#   make signoff    the whole sign-off run
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON ?= python3
+BUILD := build
+LEAVES := moolark_csa moolark_shaper moolark_bias moolark_dac moolark_cmp
+NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
+
+XSCHEM_FLAGS := --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all netlists cosim test signoff clean
+.NOTPARALLEL:
+all: netlists cosim
+
+netlists: $(NETLISTS)
+
+# one xschem at a time: several starting in the same second can exit 1 with no netlist
+$(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem $(XSCHEM_FLAGS) -o $(abspath $(@D)) $<
+	@test -s $@
+
+-include mk/*.mk
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/moolark.toml
+
+clean:
+	rm -rf $(BUILD)

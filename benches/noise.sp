@@ -1,0 +1,34 @@
+moolark noise: ENC from .noise, with the 1 fC pulse that gives the gain
+.param cdet=1p
+.param qin=1f tq=200n
+.include spice/moolark_analog.spice
+.include benches/sensor.spice
+.include benches/analog_drive.spice
+
+* collected charge, 4 ns pulse; AC 1 serves as the noise input
+iq in 0 dc 0 ac 1 pwl(0 0 {tq} 0 {tq+0.5n} {qin/4.5n} {tq+4.5n} {qin/4.5n} {tq+5n} 0)
+
+.control
+source benches/trim_search.ctl
+op
+echo "trim_code = $&trim_code"
+let reset_current_pa = abs(@n.xa.xcsa.xmrst.nsg13_lv_pmos[ids]) * 1e12
+let shot_dc_pa = abs(v(in) - v(xsensor.shot)) / 517e6 * 1e12
+echo "reset_current_pa = $&reset_current_pa"
+echo "shot_resistor_dc_pa = $&shot_dc_pa"
+
+* output noise, with the per-device summary
+noise v(out) iq dec 20 1k 100meg 1
+print all > noise_devices.txt
+setplot previous
+wrdata noise.txt onoise_spectrum
+
+* gain from a known charge
+tran 0.2n 1.5u
+wrdata pulse.txt v(out)
+setplot new
+let charge = 1e-15
+let t_start = 200e-9
+wrdata pulse_info.txt charge t_start
+.endc
+.end

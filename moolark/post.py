@@ -1,0 +1,95 @@
+"""Bench figures from the files that a deck wrote into $SIGNOFF_DIR."""
+
+import os
+import sys
+from pathlib import Path
+
+from moolark import measure
+
+USAGE = """\
+usage: python3 -m moolark.post noise|pulse|linearity
+
+Reads the files below from $SIGNOFF_DIR and prints `name = value` lines:
+  noise      enc_e      from noise.txt, pulse.txt and pulse_info.txt
+  pulse      tpeak_ns and peak_mv   from pulse.txt and pulse_info.txt
+  linearity  inl_pct    from peaks.txt, full scale 10 fC
+
+The deck writes them with ngspice wrdata, without `set wr_vecnames`:
+  noise.txt       setplot noise1
+                  wrdata noise.txt onoise_spectrum
+                  (frequency in Hz, output noise in V/sqrt(Hz))
+  pulse.txt       wrdata pulse.txt v(out)      after the transient
+                  (time in s, output in V)
+  pulse_info.txt  setplot new
+                  let charge = 2e-15
+                  let t_start = 100n
+                  wrdata pulse_info.txt charge t_start
+                  (injected charge in C, injection start in s)
+  peaks.txt       setplot new
+                  let charge = vector(20)*0.5e-15 + 0.5e-15
+                  let peak = ...               (one amplitude in V per charge)
+                  wrdata peaks.txt peak
+                  (the first vector made in a new plot is its scale, so the
+                  rows are charge in C and peak in V)
+"""
+
+FULL_SCALE_CHARGE = 10e-15
+
+
+def _pulse(folder):
+    time, out = measure.read_trace(folder / "pulse.txt")
+    charge, t_start = measure.read_scalars(folder / "pulse_info.txt", 2)
+    return time, out, charge, t_start
+
+
+def noise(folder):
+    freq, density = measure.read_trace(folder / "noise.txt")
+    time, out, charge, t_start = _pulse(folder)
+    enc = measure.enc_electrons(freq, density, charge, time, out, t_start)
+    return {"enc_e": enc}
+
+
+def pulse(folder):
+    time, out, _, t_start = _pulse(folder)
+    t_peak, value = measure.pulse_extremum(time, out, t_start)
+    return {"tpeak_ns": (t_peak - t_start) * 1e9, "peak_mv": abs(value) * 1e3}
+
+
+def linearity(folder):
+    charges, peaks = measure.read_trace(folder / "peaks.txt")
+    return {"inl_pct": measure.inl_percent(charges, peaks, FULL_SCALE_CHARGE)}
+
+
+KINDS = {"noise": noise, "pulse": pulse, "linearity": linearity}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv in (["-h"], ["--help"]):
+        sys.stdout.write(USAGE)
+        return 0
+    if len(argv) != 1 or argv[0] not in KINDS:
+        sys.stderr.write(USAGE)
+        return 2
+
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.stderr.write("moolark.post: SIGNOFF_DIR is not set\n")
+        return 2
+    folder = Path(folder)
+    if not folder.is_dir():
+        sys.stderr.write(f"moolark.post: {folder} is not a folder\n")
+        return 2
+
+    try:
+        figures = KINDS[argv[0]](folder)
+    except measure.MeasureError as err:
+        sys.stderr.write(f"moolark.post {argv[0]}: {err}\n")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
