@@ -84,7 +84,7 @@ let mid_drop = vhigh - taps[32]
 
 * 16-LSB steps: 32-48, 48-32, 32-16, 16-32, 47-63, 63-47, 16-0 and 0-16
 save vdac gate
-tran 5n 31.5u
+tran 2n 31.5u
 compose starts values 1.5u 4.5u 7.5u 10.5u 16.5u 19.5u 25.5u 28.5u
 compose targets values 48 32 16 32 63 47 0 16
 let step = 0

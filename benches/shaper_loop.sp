@@ -1,6 +1,7 @@
 moolark_shaper loop gain, operating point and 2 fC pulse
 
 .param vstep=0.04
+.param shaper_v=0 shaper_i=0
 
 * separate supplies, so that i(vdd) + i(vbias) is the shaper's own current
 Vdd vdd 0 {vdd}
@@ -18,40 +19,28 @@ XCref vref 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 Vin src 0 pwl(0 0.44 100n 0.44 110n {0.44+vstep})
 Rsrc src in 20k
 
-Xdut vdd 0 in out vref ibias moolark_shaper
+Xdut vdd 0 in out fb vref ibias moolark_shaper
 Cload out 0 0.5p
 
-* current half of the loop probe, with Vloop in the cell as the voltage half
-Iloop 0 out dc 0 ac 0
+* double injection between the OTA output and the feedback network
+vprobe fb out dc 0 ac {shaper_v}
+iprobe 0 fb dc 0 ac {shaper_i}
 
 .control
-save v(out) v(xdut.ota) v.xdut.vloop#branch vdd#branch vbias#branch
-
 op
 let out_dc = v(out)
 let idd_ua = -(i(vdd) + i(vbias))*1e6
 echo "out_dc_v = $&out_dc"
 echo "idd_shaper_ua = $&idd_ua"
 
-* Tian's method: voltage injection, then current injection
-alter @v.xdut.vloop[acmag]=1
-ac dec 40 1k 1g
-let tv = -v(xdut.ota)/v(out)
-set vplot = $curplot
-alter @v.xdut.vloop[acmag]=0
-alter @iloop[acmag]=1
-ac dec 40 1k 1g
-let ip = v.xdut.vloop#branch
-let ti = ip/(1 - ip)
-let tloop = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
-let tloop_db = db(tloop)
-let tloop_deg = 180/pi*cph(tloop)
-meas ac ugf when tloop_db=0
-meas ac phase_ugf find tloop_deg when tloop_db=0
-let pm = 180 + phase_ugf
-let ugf_mhz = ugf/1e6
-echo "pm_shaper_deg = $&pm"
-echo "ugf_shaper_mhz = $&ugf_mhz"
+set probe_node = fb
+set probe_source = vprobe
+set voltage_param = shaper_v
+set current_param = shaper_i
+set gain_label = loop_gain_1k_db_shaper
+set ugf_label = ugf_shaper_mhz
+set margin_label = pm_shaper_deg
+source benches/loop_gain.ctl
 
 tran 0.5n 1.5u 0 0.5n
 meas tran base find v(out) at=99n

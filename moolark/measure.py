@@ -209,3 +209,75 @@ def inl_percent(charges, peaks, full_scale_charge=10e-15):
         raise MeasureError("the fitted full-scale amplitude is zero")
     worst = np.max(np.abs(peaks - (slope * x + offset)))
     return 100 * worst / abs(full_scale)
+
+
+# per-device noise listing
+
+def read_noise_listing(path):
+    """Integrated output noise (V rms) of each device from ngspice's noise summary.
+
+    The file is what `print all > FILE` writes in the integrated-noise plot of
+    `noise ... pts_per_summary`. A line such as
+    `onoise_total_n.xa.xcsa.xmn.nsg13_lv_nmos = 2.3e-04` is a device total; lines
+    that extend a total's name (`..._flicker`, `..._idid`) are its parts and are
+    dropped. Devices inside subcircuits are keyed by their instance path
+    (`xa.xcsa.xmn`), others by their own name.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+
+    entries = {}
+    total = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals:
+            raise MeasureError(f"{path}:{number}: no '=' in '{line.strip()}'")
+        if name == "onoise_total":
+            total = _listing_value(path, number, value)
+        elif name.startswith("onoise_total_"):
+            entries[name[len("onoise_total_"):]] = _listing_value(path, number, value)
+    if total is None:
+        raise MeasureError(f"{path}: no onoise_total line")
+
+    devices = {}
+    for name, value in entries.items():
+        if any(name != other and name.startswith(other + "_") for other in entries):
+            continue
+        parts = name.split(".")
+        if len(parts) >= 3 and len(parts[0]) == 1:
+            instance = ".".join(parts[1:-1])
+        else:
+            instance = name
+        devices[instance] = value
+    if not devices:
+        raise MeasureError(f"{path}: no device totals")
+    return total, devices
+
+
+def _listing_value(path, number, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{path}:{number}: '{text.strip()}' is not a number") from None
+    if not math.isfinite(value) or value < 0:
+        raise MeasureError(f"{path}:{number}: '{text.strip()}' is not a noise value")
+    return value
+
+
+def noise_share_percent(total, devices, prefixes):
+    """Share of the output noise power from the named instances and everything inside them."""
+    def under(name, prefix):
+        return name == prefix or name.startswith(prefix + ".") or name.startswith(prefix + "[")
+
+    chosen = [value for name, value in devices.items() if any(under(name, p) for p in prefixes)]
+    if not chosen:
+        raise MeasureError(f"no device under {', '.join(prefixes)}")
+    if total <= 0:
+        raise MeasureError("total output noise is not positive")
+    return 100.0 * sum(value ** 2 for value in chosen) / total ** 2

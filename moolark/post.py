@@ -7,10 +7,13 @@ from pathlib import Path
 from moolark import measure
 
 USAGE = """\
-usage: python3 -m moolark.post noise|pulse|linearity
+usage: python3 -m moolark.post noise|pulse|linearity [--share NAME=INSTANCE,...]...
 
 Reads the files below from $SIGNOFF_DIR and prints `name = value` lines:
   noise      enc_e      from noise.txt, pulse.txt and pulse_info.txt
+             NAME_share_pct for each --share: the share of the output noise
+             power from those instances and all inside them, read from
+             noise_devices.txt (for example --share bias=xa.xbias)
   pulse      tpeak_ns and peak_mv   from pulse.txt and pulse_info.txt
   linearity  inl_pct    from peaks.txt, full scale 10 fC
 
@@ -18,6 +21,8 @@ The deck writes them with ngspice wrdata, without `set wr_vecnames`:
   noise.txt       setplot noise1
                   wrdata noise.txt onoise_spectrum
                   (frequency in Hz, output noise in V/sqrt(Hz))
+  noise_devices.txt  print all > noise_devices.txt   in the integrated
+                  noise plot of `noise ... 1`
   pulse.txt       wrdata pulse.txt v(out)      after the transient
                   (time in s, output in V)
   pulse_info.txt  setplot new
@@ -42,20 +47,24 @@ def _pulse(folder):
     return time, out, charge, t_start
 
 
-def noise(folder):
+def noise(folder, shares):
     freq, density = measure.read_trace(folder / "noise.txt")
     time, out, charge, t_start = _pulse(folder)
-    enc = measure.enc_electrons(freq, density, charge, time, out, t_start)
-    return {"enc_e": enc}
+    figures = {"enc_e": measure.enc_electrons(freq, density, charge, time, out, t_start)}
+    if shares:
+        total, devices = measure.read_noise_listing(folder / "noise_devices.txt")
+        for name, instances in shares.items():
+            figures[f"{name}_share_pct"] = measure.noise_share_percent(total, devices, instances)
+    return figures
 
 
-def pulse(folder):
+def pulse(folder, shares):
     time, out, _, t_start = _pulse(folder)
     t_peak, value = measure.pulse_extremum(time, out, t_start)
     return {"tpeak_ns": (t_peak - t_start) * 1e9, "peak_mv": abs(value) * 1e3}
 
 
-def linearity(folder):
+def linearity(folder, shares):
     charges, peaks = measure.read_trace(folder / "peaks.txt")
     return {"inl_pct": measure.inl_percent(charges, peaks, FULL_SCALE_CHARGE)}
 
@@ -68,9 +77,21 @@ def main(argv=None):
     if argv in (["-h"], ["--help"]):
         sys.stdout.write(USAGE)
         return 0
-    if len(argv) != 1 or argv[0] not in KINDS:
+    if not argv or argv[0] not in KINDS:
         sys.stderr.write(USAGE)
         return 2
+    kind, options = argv[0], argv[1:]
+    shares = {}
+    while options:
+        if len(options) < 2 or options[0] != "--share" or "=" not in options[1]:
+            sys.stderr.write(USAGE)
+            return 2
+        name, _, instances = options[1].partition("=")
+        if not name or not instances or kind != "noise":
+            sys.stderr.write(USAGE)
+            return 2
+        shares[name] = instances.split(",")
+        options = options[2:]
 
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -82,9 +103,9 @@ def main(argv=None):
         return 2
 
     try:
-        figures = KINDS[argv[0]](folder)
+        figures = KINDS[kind](folder, shares)
     except measure.MeasureError as err:
-        sys.stderr.write(f"moolark.post {argv[0]}: {err}\n")
+        sys.stderr.write(f"moolark.post {kind}: {err}\n")
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

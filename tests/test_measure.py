@@ -320,3 +320,51 @@ def test_formats_written_by_ngspice(tmp_path):
     result, figures = run_post("linearity", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["inl_pct"] == pytest.approx(100 * 14.25e-4 / (0.2 + 8.3125e-4), rel=1e-4)
+
+
+# per-device noise listing
+
+def test_noise_listing_keeps_device_totals():
+    total, devices = measure.read_noise_listing(CASES / "measure_noise_listing.txt")
+    assert total == pytest.approx(5e-4)
+    assert devices["xa.xcsa.xmn"] == pytest.approx(3e-4)
+    assert devices["xa.xshaper.xr1"] == pytest.approx(1.4142135624e-4)
+    assert "rc0" in devices
+    # the parts of a device (flicker, idid, body) are not devices of their own
+    assert len(devices) == 7
+
+
+def test_noise_share_is_a_power_share():
+    total, devices = measure.read_noise_listing(CASES / "measure_noise_listing.txt")
+    # 3e-4 of 5e-4 V rms is 36% of the power, not 60%
+    assert measure.noise_share_percent(total, devices, ["xa.xcsa.xmn"]) == pytest.approx(36.0)
+    # an array and a whole subcircuit, and xmn does not take in xmnc
+    assert measure.noise_share_percent(total, devices, ["xa.xcsa.xmtop"]) == pytest.approx(32.0)
+    assert measure.noise_share_percent(total, devices, ["xa.xbias"]) == pytest.approx(4.0)
+    assert measure.noise_share_percent(total, devices, ["xa.xbias", "xa.xcsa.xmnc"]) == pytest.approx(8.0)
+
+
+def test_noise_share_of_nothing_fails():
+    total, devices = measure.read_noise_listing(CASES / "measure_noise_listing.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.noise_share_percent(total, devices, ["xa.xdac"])
+
+
+@pytest.mark.parametrize("name", ["measure_noise_listing_garbled.txt", "measure_noise_listing_no_total.txt",
+                                  "measure_missing_listing.txt"])
+def test_bad_noise_listing_fails(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_noise_listing(CASES / name)
+
+
+def test_post_noise_share_needs_the_listing(tmp_path):
+    for name in ("noise.txt", "pulse.txt", "pulse_info.txt"):
+        (tmp_path / name).write_text("0 0\n")
+    result, _ = run_post_args(["noise", "--share", "bias=xa.xbias"], tmp_path)
+    assert result.returncode != 0
+
+
+def run_post_args(arguments, folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", "moolark.post", *arguments], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60), None

@@ -1,0 +1,41 @@
+# Design failures
+
+Each entry is a failure met while the first cut was built, with its cause and the fix taken. Figures come from the block runs named in each entry, at tt_1v20_27c unless a corner is given.
+
+## CSA and bias
+
+**Pseudo-resistor gate bias below ground at ss.** The first pseudo-resistor was a pMOS pair biased by a pMOS replica diode hanging from VDAC. At ss_1v08_0c VDAC sits near 0.2 V, and the replica's gate had to go 0.1 to 0.4 V below VSS, so the bias sink saturated and the operating point failed. Fix: nMOS pseudo-resistor devices, whose gate sits above VDAC.
+
+**Replica diode out of saturation.** The nMOS replica at 10 nA needed only 20 to 90 mV of VGS, so as a diode it ran with the same small VDS and out of saturation. The pseudo-resistor then ranged from 0.3 GOhm (ff) to 39 GOhm (ss). Fix: a source follower lifts the replica's drain above its gate.
+
+**Narrow-width effect between replica and pseudo-resistor.** With 0.15 um pseudo-resistor devices and an 11 um wide replica, the resistance still ranged from 1 to 109 GOhm over the three corners, because narrow devices have a different threshold. Fix: the replica is 290 fingers of 0.15 um. The same effect broke the reset gate hold (a 20 um finger replica against a 1.2 um reset device), which ran the reset at 550 pA with 5.7 mV across it; the replica is now 67 fingers of the reset's width.
+
+**pMOS input gate current through the pseudo-resistor.** A 40u/0.3u input pMOS leaks 23 pA at typical and 124 pA at ff_1v32_70c out of its gate, so VS shifted by tens of mV once the bypass opened. Fix: a 4u/0.13u input device (4.5 pA typical, 13 pA ff) and a pseudo-resistor near 1.3 GOhm, the low end of its range. The ff shift is still about 20 mV, which is listed as an open risk for the shared-node row.
+
+**Nanoamp bias branches leak at 70 C.** At 5 nA a unit the replica current source let the pseudo-resistor reach 9.9 GOhm at ff. Fix: 15 nA into the replica and four pseudo-resistor devices in series.
+
+**DIBL in the bias mirrors.** With 2u/2u nMOS units the CSA reference came out 26% high and the target sat 0.25 V below VDD instead of 0.18 V. Fix: 4u/4u units and cascodes on the target and CSA reference branches.
+
+**Reset current source four times too strong.** A 4u/40u sink meant as one tenth of a 4u/4u unit gave 37 nA instead of 10 nA, because the long device's threshold is lower. Fix: a 10 nA diode and a matched unit.
+
+**Bias noise reached the output through the shared node.** In the first noise run (348 e-) the cascode gate bias noise moved VS, and C_dec turned that into output current. The same path carries the pMOS input's own flicker noise. Fix: filters on both cascode gates, bypassed while `cal` is high, and C_dec cut from 20 pF to 5 pF (142 e- after this and the two fixes below).
+
+**Top source noise.** The ten top-source units, in moderate inversion, gave about 100 e- of the total. Fix: 15 kOhm of rppd degeneration in each unit and the mirror reference, using 60 mV of the top source's headroom, and the mirror filter capacitor doubled to 8 pF.
+
+## Shaper
+
+**nMOS-input OTA could not swing.** The kit's nMOS VGS of 0.14 to 0.30 V at 7 uA limited OUT to about 0.1 V below VREF. Fix: a pMOS pair with an nMOS mirror and a pMOS tail fed from IBIAS.
+
+**Tail starved at ss with VREF above 0.58 V.** The bias cell's first VREF (0.79 V from 1 uA into 600 kOhm) gave 0.3 uA of tail current at ss_1v08_0c. Fix: VREF is 0.46 of VDD from a switched rppd divider.
+
+**OTA noise.** The first OTA passed its white noise up to its 15 MHz bandwidth (55 e-). Fix: 1.5 pF on OUT, a smaller input pair, most of the current in the tail and a filtered bias (32 e- in a shaper-only run).
+
+**Peaking time with RC at 175 ns.** The loaded OTA adds about 50 ns, so the shaper alone peaked at 217 ns (tt) and 255 ns (ss). Fix: R1 C1 = R2 C2 = 130 ns.
+
+**VREF noise.** A 300 kOhm divider on 1 pF added 33 e-. Fix: 4 pF on VREF inside the shaper and a 500 kOhm rppd filter after the divider.
+
+**Wide single-finger pMOS.** The kit's pMOS VSG rises with width above 20 um on one finger. Fix: fingers of 10 um or less.
+
+## Measurement code
+
+**Least squares in coulombs.** `inl_percent` gave 91% because numpy's solver dropped the 1e-15 charge column as rank-deficient. The format test caught it; the fit now runs in units of full scale.
