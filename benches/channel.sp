@@ -88,6 +88,11 @@ meas tran vgate_vdac find gate_offset at=4m
 let vgate_vdac_mv = 1000 * vgate_vdac
 echo "vgate_vdac_mv = $&vgate_vdac_mv"
 
+* CSA output over the tail: the reset gate must hold it inside its headroom long after done
+meas tran csa_out_done find v(xchannel.xanalog.csa_out) at=t_after
+meas tran csa_out_max max v(xchannel.xanalog.csa_out) from=t_after to=4m
+meas tran csa_out_end find v(xchannel.xanalog.csa_out) at=4m
+
 * supply power after calibration, before the hit
 let supply_power = -v(vdd) * i(vdd)
 meas tran power_avg avg supply_power from=20u to=29u

@@ -9,22 +9,21 @@ iref vdd ref {istring}
 rref vdd ref 10meg
 xmref ref ref 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=1
 xmout sink ref 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=1
-* mirror gate line with the bias block's other outputs, an estimate; without it the
-* kick from a full-code step stalls the solver on this node
-cref ref 0 1p
 vsense idac sink 0
 
 * code bits through kit buffers
 * Each code change sits on a falling edge of the 1 MHz clock (1.5 us plus 3 us steps),
-* and the compare follows on the next rising edge, 500 ns later.
-vin0 src0 0 dc 0 pwl(0 0 13.5u 0 13.502u {vdd} 22.5u {vdd} 22.502u 0)
-vin1 src1 0 dc 0 pwl(0 0 13.5u 0 13.502u {vdd} 22.5u {vdd} 22.502u 0)
-vin2 src2 0 dc 0 pwl(0 0 13.5u 0 13.502u {vdd} 22.5u {vdd} 22.502u 0)
-vin3 src3 0 dc 0 pwl(0 0 13.5u 0 13.502u {vdd} 22.5u {vdd} 22.502u 0)
+* and the compare follows on the next rising edge, 500 ns later. No change flips more
+* than four bits: a six-bit flip kicks the string bottom by 0.3 V within a nanosecond
+* and stalled the solver at tt.
+vin0 src0 0 dc 0 pwl(0 0 19.5u 0 19.502u {vdd})
+vin1 src1 0 dc 0 pwl(0 0 19.5u 0 19.502u {vdd})
+vin2 src2 0 dc 0 pwl(0 0 19.5u 0 19.502u {vdd})
+vin3 src3 0 dc 0 pwl(0 0 19.5u 0 19.502u {vdd})
 vin4 src4 0 dc 0 pwl(0 0 1.5u 0 1.502u {vdd} 4.5u {vdd} 4.502u 0 7.5u 0 7.502u {vdd}
-+ 10.5u {vdd} 10.502u 0 16.5u 0 16.502u {vdd} 19.5u {vdd} 19.502u 0
-+ 22.5u 0 22.502u {vdd} 25.5u {vdd} 25.502u 0 28.5u 0 28.502u {vdd})
-vin5 src5 0 dc 0 pwl(0 {vdd} 7.5u {vdd} 7.502u 0 10.5u 0 10.502u {vdd} 22.5u {vdd} 22.502u 0)
++ 10.5u {vdd} 10.502u 0 13.5u 0 13.502u {vdd} 16.5u {vdd} 16.502u 0
++ 22.5u 0 22.502u {vdd} 25.5u {vdd} 25.502u 0)
+vin5 src5 0 dc 0 pwl(0 {vdd} 1.5u {vdd} 1.502u 0 10.5u 0 10.502u {vdd})
 rin0 src0 in0 1k
 rin1 src1 in1 1k
 rin2 src2 in2 1k
@@ -40,9 +39,14 @@ xbuf5 b5 in5 vdd 0 sg13g2_buf_1
 
 xdac vdd 0 idac b0 b1 b2 b3 b4 b5 vdac moolark_dac
 
-* load, bypass switch into C_c and the pMOS input gate
-xbypass vdac vdd gate 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xcload gate 0 cap_cmim w=40.8u l=40.8u m=1
+* load, the CSA's coupling network during cal: bypass gate, C_c to the input and the pMOS input gate
+xbypass_n vdac vdd gate 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xbypass_p gate 0 vdac vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xcc input gate cap_cmim w=12.9e-6 l=12.9e-6 m=1
+vinput input 0 0.35
+xinput 0 gate vs vs sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+vvs vs 0 {vdd-0.18}
+cwire gate 0 10f
 
 .control
 * control vectors live in the constants plot, so they are made before the first analysis
@@ -82,11 +86,16 @@ let vmax = taps[0]
 let vmin = taps[63]
 let mid_drop = vhigh - taps[32]
 
-* 16-LSB steps: 32-48, 48-32, 32-16, 16-32, 47-63, 63-47, 16-0 and 0-16
+* 16-LSB steps: 32-16, 16-0, 0-16, 16-32, 32-48, 48-32, 47-63 and 63-47
 save vdac gate
-tran 2n 31.5u
-compose starts values 1.5u 4.5u 7.5u 10.5u 16.5u 19.5u 25.5u 28.5u
-compose targets values 48 32 16 32 63 47 0 16
+tran 2n 28.5u
+let tran_end = vecmax(time)
+if tran_end < 28.49u
+  echo "Error: transient stopped at $&tran_end s"
+  quit 1
+end
+compose starts values 1.5u 4.5u 7.5u 10.5u 13.5u 16.5u 22.5u 25.5u
+compose targets values 16 0 16 32 48 32 63 47
 let step = 0
 while step < 8
   let start = starts[step]

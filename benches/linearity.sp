@@ -35,7 +35,7 @@ end
 
 * headroom of both pMOS devices where the CSA output peaks for 10 fC
 meas tran csa_peak max v(xa.csa_out) from=200n to=1.5u
-meas tran t_csa_peak when v(xa.csa_out)=csa_peak
+meas tran t_csa_peak max_at v(xa.csa_out) from=200n to=1.5u
 let vsd_input = v(xa.vs) - v(xa.xcsa.pd)
 let vsd_cascode = v(xa.xcsa.pd) - v(xa.csa_out)
 meas tran vsd_input_10fc find vsd_input at=t_csa_peak

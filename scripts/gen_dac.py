@@ -23,11 +23,12 @@ RPPD_WIDTH_BIAS = 6e-9
 UNIT_WIDTH = 2e-6
 TOP_WIDTH = 1e-6
 LSB_VOLTS = 4.7e-3
-MID_TAP_DROP = 0.60
+# the 4u/0.13u pMOS input needs VDAC 0.82 V below VDD at typical, 0.92 V at ss and 0.70 V at ff
+MID_TAP_DROP = 0.80
 
 # tree widths in um from the taps (B0) to the output (B5), with their fingers
-LEVEL_WIDTHS = [4, 6, 8, 11, 16, 23]
-LEVEL_FINGERS = [1, 1, 2, 2, 3, 4]
+LEVEL_WIDTHS = [1.5, 2, 3, 4, 6, 8]
+LEVEL_FINGERS = [1, 1, 1, 1, 1, 2]
 
 WIRE_LOADS = [("VDAC", "20f"), *[(f"B{bit}", "10f") for bit in range(BITS)],
               *[(f"B{bit}_N", "10f") for bit in range(BITS)]]
@@ -103,7 +104,7 @@ def build(r_top, amps):
                      f"name=p{index + 1} lab={net}")
 
     # bit complements
-    sheet.text("kit inverters make the complements; each drives one level's gates", -400, -400)
+    sheet.text("kit inverters make the complements, each driving one level's gates", -400, -400)
     for bit in range(BITS):
         sheet.symbol("sg13g2_stdcells/sg13g2_inv_1.sym", -300, -300 + 80 * bit,
                      f"name=XINV{bit} VDD=VDD VSS=VSS prefix=sg13g2_")
@@ -126,7 +127,7 @@ def build(r_top, amps):
     mid_drop = amps * (rppd_ohms(TOP_WIDTH, top_length) + TAPS // 2 * unit_ohms)
     sheet.text(f"R_top {r_top / 1e3:.2f} kOhm puts tap 32 {mid_drop:.3f} V below VDD "
                f"at {amps * 1e6:g} uA, typical", 200, -900)
-    sheet.text(f"units {unit_ohms:.0f} Ohm give a {amps * unit_ohms * 1e3:.2f} mV LSB; "
+    sheet.text(f"units {unit_ohms:.0f} Ohm give a {amps * unit_ohms * 1e3:.2f} mV LSB, "
                "2 um wide for matching", 200, -870)
     sheet.resistor("RTOP", 200, -780, "VDD", tap_net(0), TOP_WIDTH, top_length)
     for k in range(1, TAPS):
@@ -134,11 +135,11 @@ def build(r_top, amps):
                        UNIT_WIDTH, unit_length)
 
     # tree
-    sheet.text("Every tap below the selected one moves with it, since the string is fed "
-               "by a current. Their level-1 junctions add to the load, so the tree stays "
-               "narrow at the taps and widens toward VDAC.", 600, -930)
-    sheet.text("pMOS wells tie to the parent node. Without body effect the TG passes "
-               "0.5 to 0.6 V at ss, 1.08 V, 0 C with 2.5 times less resistance.", 600, -900)
+    sheet.text("The string is fed by a current, so every tap below the selected one moves "
+               "with it and nearly all tree junctions load VDAC. Devices stay small and "
+               "widen toward VDAC, where there are few of them.", 600, -930)
+    sheet.text("pMOS wells tie to the parent node. Without body effect a gate passing "
+               "0.55 V at ss, 1.08 V, 0 C has 2.8 times less resistance.", 600, -900)
     for level in range(1, BITS + 1):
         bit = level - 1
         width = LEVEL_WIDTHS[bit]
@@ -174,6 +175,8 @@ def main():
     amps = arguments.string_current
     if not math.isfinite(amps) or amps <= 0:
         parser.error("--string-current must be positive")
+    if rppd_length(LSB_VOLTS / amps, UNIT_WIDTH) <= 0:
+        parser.error("--string-current is too high for a rppd unit of one LSB")
     unit_ohms = rppd_ohms(UNIT_WIDTH, rppd_length(LSB_VOLTS / amps, UNIT_WIDTH))
     r_top = arguments.r_top
     if r_top is None:
