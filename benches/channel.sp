@@ -33,8 +33,9 @@ ctrim4 trim4 0 10f
 ctrim5 trim5 0 10f
 
 .control
-* the pseudo-resistor settles over milliseconds, so the run ends 4 ms after the hit
-tran 2n 4m 0 20n
+* the pseudo-resistor settles over milliseconds, so the run goes on 4 ms; steps of at most 1 us keep
+* that affordable, with the breakpoints of the clock and the hit setting the fine steps
+tran 1u 4m 0 1u
 let half = v(vdd)[0] / 2
 
 meas tran t_en when v(en)=half rise=1
@@ -44,7 +45,7 @@ let cal_cycles = floor((t_done - t_first_clk) / 1u) - floor((t_en - t_first_clk)
 echo "cal_cycles = $&cal_cycles"
 
 * comparator clock edges after done
-let cmp_high = v(xchannel.xanalog.cmp_clk) > half
+let cmp_high = v(xchannel.xanalog.cmp_clk) gt half
 let times = time
 let edges_after = 0
 let index = 0
@@ -69,7 +70,7 @@ meas tran trim_bit2 find v(trim2) at=20u
 meas tran trim_bit3 find v(trim3) at=20u
 meas tran trim_bit4 find v(trim4) at=20u
 meas tran trim_bit5 find v(trim5) at=20u
-let trim_code = (trim_bit0 > half) + 2*(trim_bit1 > half) + 4*(trim_bit2 > half) + 8*(trim_bit3 > half) + 16*(trim_bit4 > half) + 32*(trim_bit5 > half)
+let trim_code = (trim_bit0 gt half) + 2*(trim_bit1 gt half) + 4*(trim_bit2 gt half) + 8*(trim_bit3 gt half) + 16*(trim_bit4 gt half) + 32*(trim_bit5 gt half)
 echo "trim_code = $&trim_code"
 
 * shared node: just after done, and settled with the switches open

@@ -40,3 +40,4 @@ alterparam c4 = $&b4
 alterparam c5 = $&b5
 alterparam cal = 0
 reset
+echo "trim_code = $&trim_code"

@@ -176,8 +176,8 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l74 lab=PS}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l75 lab=IPR}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l76 lab=VDD}
 
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=Rcn w=0.5e-6 l=291.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {150k, cascode drain at 0.15 V} 20 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=Rcn w=0.5e-6 l=236e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {120k, input drain at 0.12 V, which leaves the cascode room at ff} 20 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 370 0 1 {name=l77 lab=VCASN}
 C {devices/lab_pin.sym} 0 430 0 1 {name=l78 lab=CN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=Mncn l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -187,8 +187,8 @@ C {devices/lab_pin.sym} 180 400 0 0 {name=l80 lab=CN}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l81 lab=VSS}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l82 lab=VSS}
 
-C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=Rcp w=0.5e-6 l=642e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {330k; VSD of the pMOS input is this drop less 0.18 V} 420 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=Rcp w=0.5e-6 l=925.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {470k; VSD of the pMOS input is this drop less the 0.18 V target drop, and at ss the replica reads low} 420 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 370 0 1 {name=l83 lab=VDD}
 C {devices/lab_pin.sym} 400 430 0 1 {name=l84 lab=CP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=Mpcp l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -156,14 +156,14 @@ C {devices/lab_pin.sym} 1120 -20 0 1 {name=l59 lab=PG}
 C {devices/lab_pin.sym} 1120 -50 0 1 {name=l60 lab=VDD}
 
 T {cascode gate filters; bias noise moves VS, and C_dec turns that into output current} -160 520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Mfcp l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {hundreds of MOhm, bypassed during cal} 40 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mfcp l=80u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {a few MOhm, so that the cascode gate current moves it by well under 1 mV; bypassed during cal} 40 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l103 lab=VCASP}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l104 lab=VSS}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l104 lab=VDD}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l105 lab=VCP}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l106 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=Ccp model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-T {1 pF to VDD, which the gate follows} 220 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l106 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=Ccp[1:0] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+T {2 x 1 pF to VDD, which the gate follows; corner near 25 kHz} 220 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 570 0 1 {name=l107 lab=VDD}
 C {devices/lab_pin.sym} 200 630 0 1 {name=l108 lab=VCP}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=Mbcpn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -178,14 +178,14 @@ C {devices/lab_pin.sym} 530 600 0 0 {name=l114 lab=CAL_N}
 C {devices/lab_pin.sym} 570 630 0 1 {name=l115 lab=VCP}
 C {devices/lab_pin.sym} 570 600 0 1 {name=l116 lab=VDD}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=Mfcn l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {tens of MOhm at 0.5 V} 840 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=Mfcn l=80u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as the pMOS cascode filter} 840 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l117 lab=VCASN}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l118 lab=VSS}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l118 lab=VDD}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l119 lab=VCN}
-C {devices/lab_pin.sym} 820 600 0 1 {name=l120 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=Ccn model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-T {1 pF} 1020 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 600 0 1 {name=l120 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=Ccn[1:0] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+T {2 x 1 pF} 1020 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 570 0 1 {name=l121 lab=VCN}
 C {devices/lab_pin.sym} 1000 630 0 1 {name=l122 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=Mbcnn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -1,0 +1,145 @@
+moolark_cmp offset, overdrive and decision delay
+.param vcm_low=0.85 span=10m
+
+* Charges are kept to 0.1 fC: at the default 10 fC the integration error on the 1 pF held gates
+* reached a few mV and inverted decisions at 1 mV.
+.option chgtol=1e-16
+
+* supplies, the comparator on its own source so that its current can be read
+vdd vdd 0 {vdd}
+vddc vdd_cmp 0 {vdd}
+
+* CLK through the kit AND gate as in the channel; the gate's other input stops it after the overdrive steps
+vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+rclk clk_src clk_in 1k
+cclk clk_in 0 5f  $ wire to the gate input
+ven en_src 0 pwl(0 {vdd} 8.2u {vdd} 8.202u 0)
+ven_on en_on 0 1
+ben en_mix 0 v = v(en_on) > 0.5 ? v(vdd) : v(en_src)
+ren en_mix en_in 1k
+xand cmp_clk clk_in en_in vdd 0 sg13g2_and2_1
+
+* inputs: common mode, plus a ramp for the trip points or a 1 mV square wave about the trip point
+vcm cm 0 {vcm_low}
+vramp_on ramp_on 0 1
+vshift shift 0 0
+vramp ramp 0 pwl(0 {-span} 2u {-span} 102u {span} 104u {span} 204u {-span})
+vsquare square 0 pwl(0 -1m 1u -1m 1.002u 1m 2u 1m 2.002u -1m 3u -1m 3.002u 1m 4u 1m 4.002u -1m 5u -1m
++ 5.002u 1m 6u 1m 6.002u -1m 7u -1m 7.002u 1m 8u 1m 8.002u -1m)
+binp inp_src 0 v = v(cm) + v(shift) + (v(ramp_on) > 0.5 ? v(ramp) : v(square))
+
+* source impedances: VS with its decoupling, and the target with its 1 pF
+rinp inp_src inp 5k
+cinp inp 0 20p
+rinn cm inn 90k
+cinn inn 0 1p
+
+xcmp vdd_cmp 0 inp inn cmp_clk outp moolark_cmp
+xbuf dec outp vdd 0 sg13g2_buf_1
+xload dec_b dec vdd 0 sg13g2_inv_1
+
+.control
+set worst_delay = 0
+
+* common mode 0.85 V: trip points on a ramp up and a ramp down, 0.2 mV a clock cycle
+alter vcm dc = 0.85
+alter vramp_on dc = 1
+alter ven_on dc = 1
+alter vshift dc = 0
+tran 20n 204u
+let level = v(vdd)[0] / 2
+set half = "$&level"
+meas tran t_up when v(dec)=$half rise=1 from=2u
+meas tran t_down when v(dec)=$half fall=1 from=104u
+let diff = v(inp_src) - v(cm)
+meas tran v_up find diff at=$&t_up
+meas tran v_down find diff at=$&t_down
+let trip = (v_up + v_down) / 2
+set trip = "$&trip"
+let cmp_offset_085_mv = trip * 1e3
+let cmp_hysteresis_085_mv = (v_up - v_down) * 1e3
+print cmp_offset_085_mv cmp_hysteresis_085_mv
+
+* 1 mV either side of the trip point, alternating every cycle, then the clock stops
+alter vramp_on dc = 0
+alter ven_on dc = 0
+alter vshift dc = $trip
+tran 10n 20u
+meas tran d0 find v(dec) at=0.9u
+meas tran d1 find v(dec) at=1.9u
+meas tran d2 find v(dec) at=2.9u
+meas tran d3 find v(dec) at=3.9u
+meas tran d4 find v(dec) at=4.9u
+meas tran d5 find v(dec) at=5.9u
+meas tran d6 find v(dec) at=6.9u
+meas tran d7 find v(dec) at=7.9u
+let cmp_overdrive_up_085 = (d1 gt $half) and (d3 gt $half) and (d5 gt $half) and (d7 gt $half)
+let cmp_overdrive_down_085 = (d0 lt $half) and (d2 lt $half) and (d4 lt $half) and (d6 lt $half)
+print cmp_overdrive_up_085 cmp_overdrive_down_085
+meas tran delay_rise trig v(cmp_clk) val=$half rise=2 targ v(outp) val=$half rise=1 td=1.4u
+meas tran delay_fall trig v(cmp_clk) val=$half rise=3 targ v(outp) val=$half fall=1 td=2.4u
+let worst = $worst_delay
+if delay_rise gt worst
+  let worst = delay_rise
+end
+if delay_fall gt worst
+  let worst = delay_fall
+end
+set worst_delay = "$&worst"
+meas tran supply avg i(vddc) from=12u to=20u
+let cmp_idle_085_na = -supply * 1e9
+print cmp_idle_085_na
+
+* common mode 1.2 V: trip points on a ramp up and a ramp down, 0.2 mV a clock cycle
+alter vcm dc = 1.2
+alter vramp_on dc = 1
+alter ven_on dc = 1
+alter vshift dc = 0
+tran 20n 204u
+let level = v(vdd)[0] / 2
+set half = "$&level"
+meas tran t_up when v(dec)=$half rise=1 from=2u
+meas tran t_down when v(dec)=$half fall=1 from=104u
+let diff = v(inp_src) - v(cm)
+meas tran v_up find diff at=$&t_up
+meas tran v_down find diff at=$&t_down
+let trip = (v_up + v_down) / 2
+set trip = "$&trip"
+let cmp_offset_120_mv = trip * 1e3
+let cmp_hysteresis_120_mv = (v_up - v_down) * 1e3
+print cmp_offset_120_mv cmp_hysteresis_120_mv
+
+* 1 mV either side of the trip point, alternating every cycle, then the clock stops
+alter vramp_on dc = 0
+alter ven_on dc = 0
+alter vshift dc = $trip
+tran 10n 20u
+meas tran d0 find v(dec) at=0.9u
+meas tran d1 find v(dec) at=1.9u
+meas tran d2 find v(dec) at=2.9u
+meas tran d3 find v(dec) at=3.9u
+meas tran d4 find v(dec) at=4.9u
+meas tran d5 find v(dec) at=5.9u
+meas tran d6 find v(dec) at=6.9u
+meas tran d7 find v(dec) at=7.9u
+let cmp_overdrive_up_120 = (d1 gt $half) and (d3 gt $half) and (d5 gt $half) and (d7 gt $half)
+let cmp_overdrive_down_120 = (d0 lt $half) and (d2 lt $half) and (d4 lt $half) and (d6 lt $half)
+print cmp_overdrive_up_120 cmp_overdrive_down_120
+meas tran delay_rise trig v(cmp_clk) val=$half rise=2 targ v(outp) val=$half rise=1 td=1.4u
+meas tran delay_fall trig v(cmp_clk) val=$half rise=3 targ v(outp) val=$half fall=1 td=2.4u
+let worst = $worst_delay
+if delay_rise gt worst
+  let worst = delay_rise
+end
+if delay_fall gt worst
+  let worst = delay_fall
+end
+set worst_delay = "$&worst"
+meas tran supply avg i(vddc) from=12u to=20u
+let cmp_idle_120_na = -supply * 1e9
+print cmp_idle_120_na
+
+let cmp_delay_ns = $worst_delay * 1e9
+print cmp_delay_ns
+.endc
+.end
