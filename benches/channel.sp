@@ -5,10 +5,11 @@ moolark channel: enable, calibration by the logic, 2 fC hit, power and shared-no
 .include spice/moolark_channel.spice
 .include benches/sensor.spice
 
-vdd vdd 0 {vdd}
+* supplies ramp up over 1 us, so that the operating point is the trivial one with everything off
+vdd vdd 0 pwl(0 0 1u {vdd})
 
 * reference current from its own bench supply, so that VDD carries only the channel
-vref_supply vref_supply 0 {vdd}
+vref_supply vref_supply 0 pwl(0 0 1u {vdd})
 iref vref_supply iref 2u
 rref vref_supply iref 10meg
 
@@ -36,7 +37,7 @@ ctrim5 trim5 0 10f
 * the pseudo-resistor settles over milliseconds, so the run goes on 4 ms; steps of at most 1 us keep
 * that affordable, with the breakpoints of the clock and the hit setting the fine steps
 tran 1u 4m 0 1u
-let half = v(vdd)[0] / 2
+let half = v(vdd)[length(v(vdd)) - 1] / 2
 
 meas tran t_en when v(en)=half rise=1
 meas tran t_done when v(done)=half rise=1

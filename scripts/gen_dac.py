@@ -22,9 +22,10 @@ RPPD_WIDTH_BIAS = 6e-9
 
 UNIT_WIDTH = 2e-6
 TOP_WIDTH = 1e-6
-LSB_VOLTS = 4.7e-3
-# the 4u/0.13u pMOS input needs VDAC 0.82 V below VDD at typical, 0.92 V at ss and 0.70 V at ff
-MID_TAP_DROP = 0.80
+# the 4u/0.13u pMOS input needs VDAC 0.92 V below VDD at ss, 0.77 V at typical and 0.62 V at ff,
+# so 6 mV steps leave six codes spare at each end
+LSB_VOLTS = 6.0e-3
+MID_TAP_DROP = 0.775
 
 # tree widths in um from the taps (B0) to the output (B5), with their fingers
 LEVEL_WIDTHS = [1.5, 2, 3, 4, 6, 8]

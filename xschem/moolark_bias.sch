@@ -67,8 +67,8 @@ C {devices/lab_pin.sym} 980 -800 0 0 {name=l22 lab=IREF}
 C {devices/lab_pin.sym} 1020 -770 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1020 -800 0 1 {name=l24 lab=VSS}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -800 0 0 {name=Mncp[1:0] l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1 uA, pMOS cascode replica} 1240 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -800 0 0 {name=Mncp[3:0] l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 uA, pMOS cascode replica; it charges the CSA filter during cal} 1240 -860 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -830 0 1 {name=l25 lab=VCASP}
 C {devices/lab_pin.sym} 1180 -800 0 0 {name=l26 lab=IREF}
 C {devices/lab_pin.sym} 1220 -770 0 1 {name=l27 lab=VSS}
@@ -108,8 +108,8 @@ C {devices/lab_pin.sym} 380 -400 0 0 {name=l38 lab=PB}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l39 lab=IBSH}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l40 lab=VDD}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=Mpcn[1:0] l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1 uA, nMOS cascode replica} 640 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=Mpcn[3:0] l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2 uA, nMOS cascode replica; it charges the CSA filter during cal} 640 -460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l42 lab=PB}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l43 lab=VCASN}
@@ -176,23 +176,23 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l74 lab=PS}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l75 lab=IPR}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l76 lab=VDD}
 
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=Rcn w=0.5e-6 l=236e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {120k, input drain at 0.12 V, which leaves the cascode room at ff} 20 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=Rcn w=0.5e-6 l=117.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {60k, input drain at 0.12 V, which leaves the cascode room at ff} 20 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 370 0 1 {name=l77 lab=VCASN}
 C {devices/lab_pin.sym} 0 430 0 1 {name=l78 lab=CN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=Mncn l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {nMOS cascode replica, its density at 1 uA} 240 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=Mncn l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {nMOS cascode replica, its density at 2 uA} 240 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 370 0 1 {name=l79 lab=CN}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l80 lab=CN}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l81 lab=VSS}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l82 lab=VSS}
 
-C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=Rcp w=0.5e-6 l=925.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {470k; VSD of the pMOS input is this drop less the 0.18 V target drop, and at ss the replica reads low} 420 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=Rcp w=0.5e-6 l=462.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {235k at 2 uA; VSD of the pMOS input is this drop less the 0.18 V target drop, and at ss the replica reads low} 420 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 370 0 1 {name=l83 lab=VDD}
 C {devices/lab_pin.sym} 400 430 0 1 {name=l84 lab=CP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=Mpcp l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pMOS cascode replica, its density at 1 uA} 640 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=Mpcp l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pMOS cascode replica, its density at 2 uA} 640 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 370 0 1 {name=l85 lab=CP}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l86 lab=VCASP}
 C {devices/lab_pin.sym} 620 430 0 1 {name=l87 lab=VCASP}

@@ -49,14 +49,20 @@ C {devices/lab_pin.sym} 320 -670 0 1 {name=l7 lab=VS}
 C {devices/lab_pin.sym} 320 -700 0 1 {name=l8 lab=VDD}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 650 -700 0 0 {name=Mflt l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {filter resistor, tens of MOhm; corner under 1 kHz with Cflt} 690 -760 0 0 0.2 0.2 {}
+T {filter resistor, two in series, tens of MOhm; corner under 1 kHz with Cflt} 690 -760 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 670 -730 0 1 {name=l9 lab=IBIAS}
 C {devices/lab_pin.sym} 630 -700 0 0 {name=l10 lab=VSS}
-C {devices/lab_pin.sym} 670 -670 0 1 {name=l11 lab=GT}
+C {devices/lab_pin.sym} 670 -670 0 1 {name=l11 lab=FM}
 C {devices/lab_pin.sym} 670 -700 0 1 {name=l12 lab=VDD}
 
-C {sg13g2_pr/cap_cmim.sym} 900 -700 0 0 {name=Cflt[1:0] model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
-T {2 x 4 pF to VDD; gate-current shot noise of the top units lands here too} 920 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 -550 0 0 {name=Mflt2 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 670 -580 0 1 {name=l135 lab=FM}
+C {devices/lab_pin.sym} 630 -550 0 0 {name=l136 lab=VSS}
+C {devices/lab_pin.sym} 670 -520 0 1 {name=l137 lab=GT}
+C {devices/lab_pin.sym} 670 -550 0 1 {name=l138 lab=VDD}
+
+C {sg13g2_pr/cap_cmim.sym} 900 -700 0 0 {name=Cflt model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+T {4 pF to VDD, which the 4 uA reference charges within the settle cycle at ss; gate-current shot noise of the top units lands here too} 920 -760 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 900 -730 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 900 -670 0 1 {name=l14 lab=GT}
 
@@ -162,8 +168,8 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l103 lab=VCASP}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l104 lab=VDD}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l105 lab=VCP}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l106 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=Ccp[1:0] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-T {2 x 1 pF to VDD, which the gate follows; corner near 25 kHz} 220 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=Ccp model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+T {1 pF to VDD, which the gate follows; corner near 50 kHz, and small enough to settle during cal} 220 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 570 0 1 {name=l107 lab=VDD}
 C {devices/lab_pin.sym} 200 630 0 1 {name=l108 lab=VCP}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=Mbcpn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -184,8 +190,8 @@ C {devices/lab_pin.sym} 820 570 0 1 {name=l117 lab=VCASN}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l118 lab=VDD}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l119 lab=VCN}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l120 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=Ccn[1:0] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-T {2 x 1 pF} 1020 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=Ccn model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+T {1 pF} 1020 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 570 0 1 {name=l121 lab=VCN}
 C {devices/lab_pin.sym} 1000 630 0 1 {name=l122 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=Mbcnn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
