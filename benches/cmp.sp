@@ -30,7 +30,7 @@ binp inp_src 0 v = v(cm) + v(shift) + (v(ramp_on) > 0.5 ? v(ramp) : v(square))
 
 * source impedances: VS with its decoupling, and the target with its 1 pF
 rinp inp_src inp 5k
-cinp inp 0 20p
+cinp inp 0 5p
 rinn cm inn 90k
 cinn inn 0 1p
 

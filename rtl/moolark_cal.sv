@@ -30,51 +30,48 @@ module moolark_cal (
     end
 
   // search, on the falling edge
+  // The state is Gray-coded and synthesis keeps that encoding, so the decoded outputs below never glitch.
+  // All zeros is the reset state: Verilator starts every register at zero, and the outputs are then right even
+  // before the first clock edge.
   typedef enum logic [1:0] {
-    IDLE,
-    SETTLE,
-    SEARCH,
-    FINISHED
+    IDLE     = 2'b00,
+    SETTLE   = 2'b01,
+    SEARCH   = 2'b11,
+    FINISHED = 2'b10
   } state_t;
 
-  state_t     state;
-  logic [2:0] bit_index;
+  (* fsm_encoding = "none" *) state_t state;
+  logic [2:0] bits_done;
+  logic [5:0] kept, trial;
 
   // The falling-edge registers are cleared by en_sync rather than by EN itself. en_sync is released by a rising
   // edge, half a cycle before these registers next clock, so the release is timed like any other path.
   always_ff @(negedge clk or negedge en_sync)
     if (!en_sync) begin
       state     <= IDLE;
-      bit_index <= 3'd5;
-      code      <= 6'b100000;
-      cal       <= 1'b1;
-      cmp_en    <= 1'b0;
-      done      <= 1'b0;
+      bits_done <= 3'd0;
+      kept      <= 6'b000000;
     end else begin
       case (state)
-        IDLE: state <= SETTLE;
-
-        SETTLE: begin
-          state  <= SEARCH;
-          cmp_en <= 1'b1;
-        end
+        IDLE:   state <= SETTLE;
+        SETTLE: state <= SEARCH;
 
         SEARCH: begin
-          if (!cmp) code[bit_index] <= 1'b0;
+          if (cmp) kept <= kept | trial;
 
-          if (bit_index != 3'd0) begin
-            code[bit_index-3'd1] <= 1'b1;
-            bit_index <= bit_index - 3'd1;
-          end else begin
-            state  <= FINISHED;
-            cal    <= 1'b0;
-            cmp_en <= 1'b0;
-            done   <= 1'b1;
-          end
+          if (bits_done == 3'd5) state <= FINISHED;
+          else bits_done <= bits_done + 3'd1;
         end
 
         FINISHED: ;
       endcase
     end
+
+  // outputs
+  assign trial  = (state == FINISHED) ? 6'b000000 : 6'b100000 >> bits_done;
+  assign code   = kept | trial;
+  assign cmp_en = (state == SEARCH);
+  assign done   = (state == FINISHED);
+  assign cal    = !done;
 
 endmodule

@@ -10,7 +10,7 @@ T {Clock sequence. CLK rising opens the sampling switches (sw), then sh falls an
 held gates down by about 0.4 VDD through Cb, then ckdd starts the latch. CLK falling lifts sh
 back first, and the switches close only after ckdd has ended the evaluation. With the clock
 stopped low, the inputs are tracked and nothing conducts.} 2300 -1000 0 0 0.3 0.3 {}
-T {Sampling. VS has 20 pF on it but the target only 1 pF, so with the gates wired straight to
+T {Sampling. VS has C_dec (5 pF) on it but the target only 1 pF, so with the gates wired straight to
 the pins the channel charge drawn at each decision moved INN by up to 80 mV and gave 5 to 9 mV
 of offset. Here the kick lands on two equal held capacitors and is common mode, and most of it
 comes back to them when the latch is reset. pMOS switches pass inputs up to 1.2 V at 1.08 V.

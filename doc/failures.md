@@ -22,6 +22,10 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Top source noise.** The ten top-source units, in moderate inversion, gave about 100 e- of the total. Fix: 15 kOhm of rppd degeneration in each unit and the mirror reference, using 60 mV of the top source's headroom, and the mirror filter capacitor doubled to 8 pF.
 
+**Cascode gate filters drifted under gate current.** The first filter resistors on the cascode gates were 0.15/10 um pMOS devices near cut-off; their resistance was so high that the cascodes' gate current and the bypass switch's leakage moved each gate by millivolts over the 4 ms channel run, and VS with them. Fix: each filter resistor is a 0.15/80 um nMOS with its gate at VDD, a few MOhm, across which that current drops well under 1 mV.
+
+**Bias too slow for the search at ss.** In the channel bench at ss_1v08_0c the trim code came out at 47 with 17 mV of VS error: the cascode gate filters (2 pF each) and the top-mirror filter (8 pF) were still charging from enable when the first bits were decided. Fix: 2 uA in the VCASN and VCASP replica branches of the bias cell (Rcn 60 kOhm, Rcp 235 kOhm, the replicas widened to keep their density), 1 pF on each cascode gate filter and 4 pF on the mirror filter, with a second 0.15/40 um device in series to keep its corner.
+
 ## Shaper
 
 **nMOS-input OTA could not swing.** The kit's nMOS VGS of 0.14 to 0.30 V at 7 uA limited OUT to about 0.1 V below VREF. Fix: a pMOS pair with an nMOS mirror and a pMOS tail fed from IBIAS.
@@ -35,6 +39,22 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **VREF noise.** A 300 kOhm divider on 1 pF added 33 e-. Fix: 4 pF on VREF inside the shaper and a 500 kOhm rppd filter after the divider.
 
 **Wide single-finger pMOS.** The kit's pMOS VSG rises with width above 20 um on one finger. Fix: fingers of 10 um or less.
+
+## Trim DAC
+
+**Trim range off-centre for the new pMOS input.** After the input pMOS went to 4u/0.13u, the VDAC it needed moved, and with 4 mV steps the typical code sat within a few codes of the end, against the rule of the design review that the trim code stays at least 4 codes from either end. Fix: 6 mV steps and the mid tap 0.775 V below VDD (scripts/gen_dac.py), which leave codes spare at each end at the three corners.
+
+**A lumped capacitor was not the DAC's load.** The first DAC step bench drove a plain capacitor, which hid the pseudo-resistor and the bypass switch between VDAC and the pMOS gate. Fix: the DAC step bench drives the CSA's coupling network as drawn (bypass, pseudo-resistor, C_c and the pMOS gate).
+
+## Channel and benches
+
+**Operating point failed with EN low.** With the supplies at full value at time zero and EN low, the .op of the whole channel failed to converge (the enable-gated bias left high-impedance nodes), and ngspice went on with a transient from a poor start. Fix: the channel bench ramps VDD and the reference supply from 0 over 1 us, so the operating point is the trivial one with everything off, and EN rises at 2.3 us.
+
+**Shot-noise resistor held the start-up voltage.** The AC-coupled shot-noise resistor of the sensor model kept its 10 uF coupling capacitor at the operating point's input voltage, which in a transient from a supply ramp held the input away from its settled value for the whole run. Fix: the shot-noise branch is used only in the noise bench, where it belongs; the transient benches carry the sensor's capacitance and leakage alone.
+
+## Calibration logic
+
+**Outputs undefined before the first clock edge.** Verilator starts every register at zero, and an asynchronous clear does not run unless its signal has an edge, so with EN low from time zero the registered code, `cal` and `cmp_en` came out as zeros, which is not the reset state. Fix: the state is Gray-coded with all zeros as the reset state, and the code, `cal`, `cmp_en` and done are decoded from it; Gray coding keeps the decoded `cmp_en` and done free of glitches.
 
 ## Measurement code
 
