@@ -41,105 +41,63 @@ xload dec_b dec vdd 0 sg13g2_inv_1
 .control
 set worst_delay = 0
 
-* common mode 0.85 V: trip points on a ramp up and a ramp down, 0.2 mV a clock cycle
-alter vcm dc = 0.85
-alter vramp_on dc = 1
-alter ven_on dc = 1
-alter vshift dc = 0
-tran 20n 204u
-let level = v(vdd)[0] / 2
-set half = "$&level"
-meas tran t_up when v(dec)=$half rise=1 from=2u
-meas tran t_down when v(dec)=$half fall=1 from=104u
-let diff = v(inp_src) - v(cm)
-meas tran v_up find diff at=$&t_up
-meas tran v_down find diff at=$&t_down
-let trip = (v_up + v_down) / 2
-set trip = "$&trip"
-let cmp_offset_085_mv = trip * 1e3
-let cmp_hysteresis_085_mv = (v_up - v_down) * 1e3
-print cmp_offset_085_mv cmp_hysteresis_085_mv
+* at each common mode (tag 085 is 0.85 V, 120 is 1.2 V)
+foreach tag 085 120
+  let cm_volts = $tag / 100
+  alter vcm dc = $&cm_volts
 
-* 1 mV either side of the trip point, alternating every cycle, then the clock stops
-alter vramp_on dc = 0
-alter ven_on dc = 0
-alter vshift dc = $trip
-tran 10n 20u
-meas tran d0 find v(dec) at=0.9u
-meas tran d1 find v(dec) at=1.9u
-meas tran d2 find v(dec) at=2.9u
-meas tran d3 find v(dec) at=3.9u
-meas tran d4 find v(dec) at=4.9u
-meas tran d5 find v(dec) at=5.9u
-meas tran d6 find v(dec) at=6.9u
-meas tran d7 find v(dec) at=7.9u
-let cmp_overdrive_up_085 = (d1 gt $half) and (d3 gt $half) and (d5 gt $half) and (d7 gt $half)
-let cmp_overdrive_down_085 = (d0 lt $half) and (d2 lt $half) and (d4 lt $half) and (d6 lt $half)
-print cmp_overdrive_up_085 cmp_overdrive_down_085
-meas tran delay_rise trig v(cmp_clk) val=$half rise=2 targ v(outp) val=$half rise=1 td=1.4u
-meas tran delay_fall trig v(cmp_clk) val=$half rise=3 targ v(outp) val=$half fall=1 td=2.4u
-let worst = $worst_delay
-if delay_rise gt worst
-  let worst = delay_rise
-end
-if delay_fall gt worst
-  let worst = delay_fall
-end
-set worst_delay = "$&worst"
-meas tran supply avg i(vddc) from=12u to=20u
-let cmp_idle_085_na = -supply * 1e9
-print cmp_idle_085_na
+  * trip points on a ramp up and a ramp down, 0.2 mV a clock cycle
+  alter vramp_on dc = 1
+  alter ven_on dc = 1
+  alter vshift dc = 0
+  tran 20n 204u
+  let level = v(vdd)[0] / 2
+  set half = "$&level"
+  meas tran t_up when v(dec)=$half rise=1 from=2u
+  meas tran t_down when v(dec)=$half fall=1 from=104u
+  let diff = v(inp_src) - v(cm)
+  meas tran v_up find diff at=$&t_up
+  meas tran v_down find diff at=$&t_down
+  let trip = (v_up + v_down) / 2
+  set trip = "$&trip"
+  let offset_mv = trip * 1e3
+  let hysteresis_mv = (v_up - v_down) * 1e3
+  echo "cmp_offset_{$tag}_mv = $&offset_mv"
+  echo "cmp_hysteresis_{$tag}_mv = $&hysteresis_mv"
 
-* common mode 1.2 V: trip points on a ramp up and a ramp down, 0.2 mV a clock cycle
-alter vcm dc = 1.2
-alter vramp_on dc = 1
-alter ven_on dc = 1
-alter vshift dc = 0
-tran 20n 204u
-let level = v(vdd)[0] / 2
-set half = "$&level"
-meas tran t_up when v(dec)=$half rise=1 from=2u
-meas tran t_down when v(dec)=$half fall=1 from=104u
-let diff = v(inp_src) - v(cm)
-meas tran v_up find diff at=$&t_up
-meas tran v_down find diff at=$&t_down
-let trip = (v_up + v_down) / 2
-set trip = "$&trip"
-let cmp_offset_120_mv = trip * 1e3
-let cmp_hysteresis_120_mv = (v_up - v_down) * 1e3
-print cmp_offset_120_mv cmp_hysteresis_120_mv
-
-* 1 mV either side of the trip point, alternating every cycle, then the clock stops
-alter vramp_on dc = 0
-alter ven_on dc = 0
-alter vshift dc = $trip
-tran 10n 20u
-meas tran d0 find v(dec) at=0.9u
-meas tran d1 find v(dec) at=1.9u
-meas tran d2 find v(dec) at=2.9u
-meas tran d3 find v(dec) at=3.9u
-meas tran d4 find v(dec) at=4.9u
-meas tran d5 find v(dec) at=5.9u
-meas tran d6 find v(dec) at=6.9u
-meas tran d7 find v(dec) at=7.9u
-let cmp_overdrive_up_120 = (d1 gt $half) and (d3 gt $half) and (d5 gt $half) and (d7 gt $half)
-let cmp_overdrive_down_120 = (d0 lt $half) and (d2 lt $half) and (d4 lt $half) and (d6 lt $half)
-print cmp_overdrive_up_120 cmp_overdrive_down_120
-meas tran delay_rise trig v(cmp_clk) val=$half rise=2 targ v(outp) val=$half rise=1 td=1.4u
-meas tran delay_fall trig v(cmp_clk) val=$half rise=3 targ v(outp) val=$half fall=1 td=2.4u
-let worst = $worst_delay
-if delay_rise gt worst
-  let worst = delay_rise
+  * 1 mV either side of the trip point, alternating every cycle, then the clock stops
+  alter vramp_on dc = 0
+  alter ven_on dc = 0
+  alter vshift dc = $trip
+  tran 10n 20u
+  meas tran d0 find v(dec) at=0.9u
+  meas tran d1 find v(dec) at=1.9u
+  meas tran d2 find v(dec) at=2.9u
+  meas tran d3 find v(dec) at=3.9u
+  meas tran d4 find v(dec) at=4.9u
+  meas tran d5 find v(dec) at=5.9u
+  meas tran d6 find v(dec) at=6.9u
+  meas tran d7 find v(dec) at=7.9u
+  let up = (d1 gt $half) and (d3 gt $half) and (d5 gt $half) and (d7 gt $half)
+  let down = (d0 lt $half) and (d2 lt $half) and (d4 lt $half) and (d6 lt $half)
+  echo "cmp_overdrive_up_{$tag} = $&up"
+  echo "cmp_overdrive_down_{$tag} = $&down"
+  meas tran delay_rise trig v(cmp_clk) val=$half rise=2 targ v(outp) val=$half rise=1 td=1.4u
+  meas tran delay_fall trig v(cmp_clk) val=$half rise=3 targ v(outp) val=$half fall=1 td=2.4u
+  let worst = $worst_delay
+  if delay_rise gt worst
+    let worst = delay_rise
+  end
+  if delay_fall gt worst
+    let worst = delay_fall
+  end
+  set worst_delay = "$&worst"
+  meas tran supply avg i(vddc) from=12u to=20u
+  let idle_na = -supply * 1e9
+  echo "cmp_idle_{$tag}_na = $&idle_na"
 end
-if delay_fall gt worst
-  let worst = delay_fall
-end
-set worst_delay = "$&worst"
-meas tran supply avg i(vddc) from=12u to=20u
-let cmp_idle_120_na = -supply * 1e9
-print cmp_idle_120_na
 
 let cmp_delay_ns = $worst_delay * 1e9
-print cmp_delay_ns
+echo "cmp_delay_ns = $&cmp_delay_ns"
 .endc
 .end

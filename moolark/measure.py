@@ -79,15 +79,22 @@ def read_scalars(path, count):
 
 # pulses
 
+def _pair(x, y, least, differ, short, not_finite):
+    """x and y as float arrays of one dimension and equal length, at least `least` long and finite throughout."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise MeasureError(differ)
+    if x.size < least:
+        raise MeasureError(short)
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError(not_finite)
+    return x, y
+
+
 def _trace(time, out):
-    time = np.asarray(time, dtype=float)
-    out = np.asarray(out, dtype=float)
-    if time.ndim != 1 or time.shape != out.shape:
-        raise MeasureError("time and waveform differ in length")
-    if time.size < 3:
-        raise MeasureError("a waveform needs at least three samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(out))):
-        raise MeasureError("waveform holds a value that is not finite")
+    time, out = _pair(time, out, 3, "time and waveform differ in length", "a waveform needs at least three samples",
+                      "waveform holds a value that is not finite")
     step = np.diff(time)
     if np.any(step < 0):
         raise MeasureError("time goes backwards")
@@ -147,14 +154,8 @@ def peak_amplitude(time, out, t_start):
 
 def rms_noise(freq, density):
     """Root of the trapezoid integral of the density squared over freq."""
-    freq = np.asarray(freq, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if freq.ndim != 1 or freq.shape != density.shape:
-        raise MeasureError("frequency and noise density differ in length")
-    if freq.size < 2:
-        raise MeasureError("a noise spectrum needs at least two points")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
-        raise MeasureError("noise spectrum holds a value that is not finite")
+    freq, density = _pair(freq, density, 2, "frequency and noise density differ in length",
+                          "a noise spectrum needs at least two points", "noise spectrum holds a value that is not finite")
     if np.any(np.diff(freq) <= 0):
         raise MeasureError("frequency does not rise")
     if np.any(density < 0):

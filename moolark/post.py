@@ -14,7 +14,9 @@ Reads the files below from $SIGNOFF_DIR and prints `name = value` lines:
              NAME_share_pct for each --share: the share of the output noise
              power from those instances and all inside them, read from
              noise_devices.txt (for example --share bias=xa.xbias)
-  pulse      tpeak_ns and peak_mv   from pulse.txt and pulse_info.txt
+  pulse      tpeak_ns and peak_mv   from pulse.txt and pulse_info.txt, and
+             tpeak_2p_ns and peak_2p_mv from pulse_2p.txt, the same charge
+             into a 2 pF sensor
   linearity  inl_pct    from peaks.txt, full scale 10 fC
 
 The deck writes them with ngspice wrdata, without `set wr_vecnames`:
@@ -25,6 +27,7 @@ The deck writes them with ngspice wrdata, without `set wr_vecnames`:
                   noise plot of `noise ... 1`
   pulse.txt       wrdata pulse.txt v(out)      after the transient
                   (time in s, output in V)
+  pulse_2p.txt    as pulse.txt, after the transient with the 2 pF sensor
   pulse_info.txt  setplot new
                   let charge = 2e-15
                   let t_start = 100n
@@ -60,8 +63,12 @@ def noise(folder, shares):
 
 def pulse(folder, shares):
     time, out, _, t_start = _pulse(folder)
-    t_peak, value = measure.pulse_extremum(time, out, t_start)
-    return {"tpeak_ns": (t_peak - t_start) * 1e9, "peak_mv": abs(value) * 1e3}
+    figures = {}
+    for suffix, trace in (("", (time, out)), ("_2p", measure.read_trace(folder / "pulse_2p.txt"))):
+        t_peak, value = measure.pulse_extremum(*trace, t_start)
+        figures[f"tpeak{suffix}_ns"] = (t_peak - t_start) * 1e9
+        figures[f"peak{suffix}_mv"] = abs(value) * 1e3
+    return figures
 
 
 def linearity(folder, shares):

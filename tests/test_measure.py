@@ -235,6 +235,8 @@ def write_pulse_files(folder, amplitude=-0.04, tau=175e-9):
     time = np.arange(0, 1.5e-6, 1e-9)
     write_wrdata(folder / "pulse.txt", time, crrc(time, 100e-9, tau, amplitude, baseline=0.6))
     write_wrdata(folder / "pulse_info.txt", [2e-15], [2e-15], [100e-9])
+    # the 2 pF sensor: a later and smaller pulse, so that a swap of the two traces shows
+    write_wrdata(folder / "pulse_2p.txt", time, crrc(time, 100e-9, 1.2 * tau, 0.8 * amplitude, baseline=0.6))
 
 
 def test_cli_pulse(tmp_path):
@@ -243,6 +245,17 @@ def test_cli_pulse(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["tpeak_ns"] == pytest.approx(175, abs=0.2)
     assert figures["peak_mv"] == pytest.approx(40, rel=1e-3)
+    assert figures["tpeak_2p_ns"] == pytest.approx(210, abs=0.2)
+    assert figures["peak_2p_mv"] == pytest.approx(32, rel=1e-3)
+
+
+def test_cli_pulse_needs_the_2p_trace(tmp_path):
+    write_pulse_files(tmp_path)
+    (tmp_path / "pulse_2p.txt").unlink()
+    result, figures = run_post("pulse", tmp_path)
+    assert result.returncode != 0
+    assert "pulse_2p.txt" in result.stderr
+    assert not figures
 
 
 def test_cli_noise(tmp_path):
@@ -307,6 +320,8 @@ def test_formats_written_by_ngspice(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["tpeak_ns"] == pytest.approx(100.5, abs=0.3)
     assert figures["peak_mv"] == pytest.approx(2.002 / math.e, rel=3e-3)
+    assert figures["tpeak_2p_ns"] == pytest.approx(200 * math.log(2) + 0.5, abs=0.3)
+    assert figures["peak_2p_mv"] == pytest.approx(2.002 / 4, rel=3e-3)
 
     result, figures = run_post("noise", tmp_path)
     assert result.returncode == 0, result.stderr

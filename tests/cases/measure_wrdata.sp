@@ -27,6 +27,12 @@ let charge = vector(20)*0.5e-15 + 0.5e-15
 let qf = charge*1e15
 let peak = 0.02*qf + 1e-4*(qf - 5.25)*(qf - 5.25)
 wrdata peaks.txt peak
+
+* the same charge into 2 pF: poles at 200 ns and 100 ns, so out peaks ln(2) 200 ns after the charge,
+* at 2.002 fC / 2 pF * 2 * (1/2 - 1/4)
+alter C1 2p
+tran 0.1n 600n 0 0.5n
+wrdata pulse_2p.txt v(out)
 .endc
 
 .end

@@ -19,14 +19,39 @@ The CSA is a cascoded current-reuse inverter with both input devices in weak inv
  CLK, EN ──► moolark_cal                       ──► DONE, TRIM[5:0]
 ```
 
-RESULTS_TABLE
+## Results
+
+All figures below are on the schematic netlists (no layout is drawn yet), from the sign-off run of 2026-12-25, `signoff run signoff/moolark.toml` as `make signoff` and CI run it, whose last line was `SIGNOFF OPEN moolark (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`. Each value is the worst over the corners that the row names (tt_1v20_27c, ss_1v08_0c, ff_1v32_70c), and the corner named is where it fell; the range is over those corners.
+
+| Row | Limit | Value | Corner | Range | Netlist |
+|---|---|---|---|---|---|
+| enc | at most 200 e- | 173.7 e- | ff_1v32_70c | 133.1 to 173.7 | schematic |
+| enc_stretch (stretch) | at most 120 e- | 173.7 e-, missed | ff_1v32_70c | 133.1 to 173.7 | schematic |
+| peaking_time | 150 to 260 ns | 163.3 ns | ff_1v32_70c | 163.3 to 225.9 | schematic |
+| inl | at most 1.0 % | 0.63 % | ff_1v32_70c | 0.051 to 0.63 | schematic |
+| pm_amplifier (0.5, 1, 2 pF) | at least 55 deg | 98.0 deg | ss_1v08_0c, 0.5 pF | 98.0 to 157.4 | schematic |
+| pm_shaper | at least 55 deg | 101.5 deg | tt_1v20_27c | 101.5 to 102.0 | schematic |
+| shared_node | at most 25 mV | 18.5 mV | ff_1v32_70c | 5.0 to 18.5 | schematic |
+| shared_node_mismatch (10 samples) | at most 25 mV | 9.4 mV | tt_1v20_27c, sample 2 | 5.0 to 9.4 | schematic |
+| shared_node_stretch (stretch) | at most 10 mV | 18.5 mV, missed | ff_1v32_70c | 5.0 to 18.5 | schematic |
+| calibration_cycles | at most 12 | 9 | all | 9 | schematic |
+| comparator_stopped | 0 edges | 0 | all | 0 | schematic |
+| function_typical | 30 to 60 mV | 35.1 mV | tt_1v20_27c | | schematic |
+| function | at least 25 mV | 33.4 mV | ff_1v32_70c | 33.4 to 35.1 | schematic |
+| power | at most 120 uW | 106.4 uW | tt_1v20_27c | | schematic |
+| pseudo_resistor | at least 1 GOhm | 1.26 GOhm | tt_1v20_27c | 1.26 to 1.55 | schematic |
+| model_agreement | at most 3 % | not built | | | |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | | | |
+| logic_routed, logic_slack_slow, logic_slack_fast | 0 violations, slack at least 0 | not built | | | |
+
+Every row not met and every part not yet built is listed with its reason in `signoff/pending`, which CI prints. The design review table with its runs is in `doc/design_review.rst`, and the failures met on the way are in `doc/failures.md`.
 
 ## Getting started
 
 On a fresh machine with the kit under `$PDK_ROOT` and the tools of this workplace on the path, these two commands run the channel at typical and print its figures, and run the tests:
 
 ```
-make all && signoff sim signoff/moolark.toml channel --corner tt_1v20_27c
+make all && signoff sim signoff/moolark.toml channel --corner tt_1v20_27c --samples 0
 make test
 ```
 

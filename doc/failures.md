@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first cut was built, with its cause and the fix taken. Figures come from the block runs named in each entry, at tt_1v20_27c unless a corner is given.
+Each entry is a failure met while the first cut was built, with its cause and the fix taken. Figures come from `signoff sim` runs of the bench that each entry names (`signoff sim signoff/moolark.toml BENCH --corner CORNER --samples 0`), made on 2026-12-25 on the schematic netlists of the design as it then stood, at tt_1v20_27c unless a corner is given. Those runs' folders are not kept; the figures of the design as it is now are in the design review table and the README.
 
 ## CSA and bias
 
