@@ -14,6 +14,16 @@ class MeasureError(ValueError):
 
 # wrdata files
 
+def _read_text(path):
+    """The text of path; a file that is missing or cannot be read is a MeasureError."""
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except OSError as err:
+        raise MeasureError(f"{path}: cannot read ({err.strerror})") from None
+
+
 def read_wrdata(path, vectors=1):
     """Scale and values of an ngspice wrdata file holding `vectors` vectors.
 
@@ -21,12 +31,7 @@ def read_wrdata(path, vectors=1):
     2 * vectors numeric fields and the scale columns must agree.
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except OSError as err:
-        raise MeasureError(f"{path}: cannot read ({err.strerror})") from None
+    text = _read_text(path)
 
     width = 2 * vectors
     rows = []
@@ -225,10 +230,7 @@ def read_noise_listing(path):
     (`xa.xcsa.xmn`), others by their own name.
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
+    text = _read_text(path)
 
     entries = {}
     total = None
