@@ -1,6 +1,6 @@
 *ng_script
 * double-injection loop gain at one probe; the caller sets probe_node, probe_source,
-* voltage_param, current_param and the labels gain_label, ugf_label and margin_label,
+* voltage_param, current_param and the labels gain_label, gain_1m_label, ugf_label and margin_label,
 * with both injections of every probe at 0
 alterparam $voltage_param = 1
 reset
@@ -23,9 +23,11 @@ let loop_phase = 180 / pi * cph(loop_gain)
 meas ac ugf when loop_db=0 fall=1
 meas ac phase_at_ugf find loop_phase at=ugf
 meas ac gain_1k find loop_db at=1k
+meas ac gain_1m find loop_db at=1meg
 let margin = 180 + phase_at_ugf
 let ugf_mhz = ugf / 1e6
 echo "$gain_label = $&gain_1k"
+echo "$gain_1m_label = $&gain_1m"
 echo "$ugf_label = $&ugf_mhz"
 echo "$margin_label = $&margin"
 alterparam $current_param = 0

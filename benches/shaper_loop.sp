@@ -38,6 +38,7 @@ set probe_source = vprobe
 set voltage_param = shaper_v
 set current_param = shaper_i
 set gain_label = loop_gain_1k_db_shaper
+set gain_1m_label = loop_gain_1m_db_shaper
 set ugf_label = ugf_shaper_mhz
 set margin_label = pm_shaper_deg
 source benches/loop_gain.ctl

@@ -53,6 +53,7 @@ set probe_source = vprobe_csa
 set voltage_param = csa_v
 set current_param = csa_i
 set gain_label = loop_gain_1k_db_csa
+set gain_1m_label = loop_gain_1m_db_csa
 set ugf_label = ugf_csa_mhz
 set margin_label = pm_csa_deg
 source benches/loop_gain.ctl
@@ -62,6 +63,7 @@ set probe_source = vprobe_shaper
 set voltage_param = shaper_v
 set current_param = shaper_i
 set gain_label = loop_gain_1k_db_shaper
+set gain_1m_label = loop_gain_1m_db_shaper
 set ugf_label = ugf_shaper_mhz
 set margin_label = pm_shaper_deg
 source benches/loop_gain.ctl

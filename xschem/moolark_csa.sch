@@ -17,7 +17,6 @@ C {devices/lab_pin.sym} 300 -820 0 1 {name=l134 lab=TS[9:0]}
 T {core} -160 -480 0 0 0.3 0.3 {}
 T {coupling network} -160 -130 0 0 0.3 0.3 {}
 T {feedback network, on its own pin FB so that a bench can open the loop} -160 220 0 0 0.3 0.3 {}
-T {wire-load estimates} 1300 -480 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -500 -820 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -500 -790 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -500 -760 0 0 {name=p3 lab=IN}
@@ -135,8 +134,8 @@ C {devices/lab_pin.sym} 470 130 0 1 {name=l101 lab=PG}
 C {devices/lab_pin.sym} 470 100 0 1 {name=l102 lab=VSS}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -50 0 0 {name=Mprr l=5u w=43.5u ng=290 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gate replica at 15 nA, 290 fingers as narrow as one device, so R tracks UT over IPR}
-T {the follower lifts the replica drain so it stays saturated} 740 -95 0 0 0.2 0.2 {} 740 -110 0 0 0.2 0.2 {}
+T {gate replica at 15 nA, 290 fingers as narrow as one device, so R tracks UT over IPR} 740 -110 0 0 0.2 0.2 {}
+T {the follower lifts the replica drain so it stays saturated} 740 -95 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 720 -80 0 1 {name=l49 lab=IPR}
 C {devices/lab_pin.sym} 680 -50 0 0 {name=l50 lab=VPR}
 C {devices/lab_pin.sym} 720 -20 0 1 {name=l51 lab=VDAC}
@@ -242,15 +241,3 @@ C {devices/lab_pin.sym} 1280 300 0 0 {name=l80 lab=CAL_N}
 C {devices/lab_pin.sym} 1320 330 0 1 {name=l81 lab=IN}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l82 lab=VDD}
 
-C {devices/capa.sym} 1300 -400 0 0 {name=Cwin m=1 value=20f}
-C {devices/lab_pin.sym} 1300 -430 0 1 {name=l83 lab=IN}
-C {devices/lab_pin.sym} 1300 -370 0 1 {name=l84 lab=VSS}
-C {devices/capa.sym} 1400 -400 0 0 {name=Cwvs m=1 value=20f}
-C {devices/lab_pin.sym} 1400 -430 0 1 {name=l85 lab=VS}
-C {devices/lab_pin.sym} 1400 -370 0 1 {name=l86 lab=VSS}
-C {devices/capa.sym} 1500 -400 0 0 {name=Cwpg m=1 value=10f}
-C {devices/lab_pin.sym} 1500 -430 0 1 {name=l87 lab=PG}
-C {devices/lab_pin.sym} 1500 -370 0 1 {name=l88 lab=VSS}
-C {devices/capa.sym} 1600 -400 0 0 {name=Cwout m=1 value=20f}
-C {devices/lab_pin.sym} 1600 -430 0 1 {name=l89 lab=OUT}
-C {devices/lab_pin.sym} 1600 -370 0 1 {name=l90 lab=VSS}
