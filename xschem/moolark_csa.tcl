@@ -16,9 +16,9 @@ array set size {
   Mrsn  {0.5 0.13 1}  Mrsp  {0.5 0.13 1}
 }
 
-# the replica and the gate hold are folded into rows of equal fingers
+# rows that the replica and the gate hold are folded into
 set prrRows 29
-set rrRows 4
+set rrRows 6
 
 set out build/gds/moolark_csa.gds
 file delete -force $out
@@ -226,7 +226,7 @@ proc capbottom {name x y net} {
   lassign $::bbox($name) xa ya xb yb
   set tx [expr {min(max($x, $xa + 0.5), $xb - 0.5)}]
   set ty [expr {min(max($y, $ya + 0.5), $yb - 0.5)}]
-  rect metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] $tx [expr {$y + 0.5}] $net
+  rect metal5 [expr {min($tx, $x - 0.5)}] [expr {$y - 0.5}] [expr {max($tx, $x + 0.5)}] [expr {$y + 0.5}] $net
   via 4 $x $y $net
 }
 # top plate out on TopMetal1 to a TopVia1 and via4 at (x, y) beside the plate
@@ -278,14 +278,14 @@ set x 6.0
 foreach {name d s} {Mbcpn casp0 vcp0 Mbcnn casn0 vcn0 Msfn ibias0 gt0 Mbpn vdac0 pg0} {
   mos $name n $x $y 1
   set nswitch($name) [list $d $s]
-  set x [expr {$x + 3.0}]
+  set x [expr {[right $name] + 2.0}]
 }
 ring Rsn p [expr {[left Mbcpn] - 1.0}] [expr {$y - 1.0}] [expr {[right Mbpn] + 1.0}] [expr {[top Mbpn] + 1.0}]
 set x [expr {[right Rsn] + 3.0}]
 foreach {name d s} {Mbcpp vcp0 casp0 Mbcnp vcn0 casn0 Msfp gt0 ibias0 Mbpp pg0 vdac0} {
   mos $name p $x $y 1
   set pswitch($name) [list $d $s]
-  set x [expr {$x + 3.0}]
+  set x [expr {[right $name] + 1.6}]
 }
 ring Rsp n [expr {[left Mbcpp] - 0.7}] [expr {$y - 1.0}] [expr {[right Mbpp] + 0.7}] [expr {[top Mbpp] + 1.0}]
 
@@ -324,10 +324,10 @@ sd Mflt2 S fm2; gate Mflt2 vss3; sd Mflt2 D gt3
 # one row, centroid at the reference: dummy, five units, reference, five units, dummy
 set columns {Mdum0 Mtop0 Mtop1 Mtop2 Mtop3 Mtop4 Mref Mtop5 Mtop6 Mtop7 Mtop8 Mtop9 Mdum1}
 set y [expr {[ty vdd3] + 1.0}]
-set i 0
+set x $mx
 foreach name $columns {
-  mos $name p [expr {$mx + 3.0 * $i}] $y -1 [expr {$name eq "Mref" ? "Mref" : "Mtop"}]
-  incr i
+  mos $name p $x $y -1 [expr {$name eq "Mref" ? "Mref" : "Mtop"}]
+  set x [expr {[right $name] + 0.7}]
 }
 ring Rmir n [expr {$mx - 1.0}] [expr {[bottom Mflt] - 1.0}] [expr {[right Mflt2] + 1.0}] [expr {[top Mdum1] + 0.5}]
 track vdd4 VDD [expr {[top Rmir] + 0.6}]
@@ -354,17 +354,23 @@ foreach name $columns {
   }
 }
 
+# trunks between the mirror and the core
+set x [expr {[right Rmir] + 1.4}]
+foreach net {IBIAS GT VDAC PG VS} {
+  set trunkx($net) $x
+  set x [expr {$x + 0.8}]
+}
 
 # ---------------------------------------------------------------- reset: gate hold folded in rows, reset beside it
 
-set rx 51.5
+set rx [expr {$x + 2.0}]
 set y [expr {[ty fb1] + 1.6}]
 set rows {}
 set left 67
 for {set k 0} {$k < $rrRows} {incr k} {
   set fingers [expr {int(ceil(double($left) / ($rrRows - $k)))}]
   set left [expr {$left - $fingers}]
-  mos Mrr$k p $rx [expr {$y + 2.9 * $k}] 1 Mrr $fingers
+  mos Mrr$k p $rx [expr {$k == 0 ? $y : [top Mrr[expr {$k - 1}]] + 1.0}] 1 Mrr $fingers
   lappend rows Mrr$k
 }
 mos Mrst p [expr {[right Mrr0] + 1.0}] $y 1
@@ -421,15 +427,15 @@ set py [expr {[ty vdd5] + 2.5}]
 set px 3.0
 track vdac8 VDAC [expr {$py - 1.3}]
 for {set k 0} {$k < $prrRows} {incr k} {
-  mos Mprr$k n $px [expr {$py + 1.5 * $k}] 1 Mprr [expr {[lindex $size(Mprr) 2] / $prrRows}]
+  mos Mprr$k n $px [expr {$k == 0 ? $py : [top Mprr[expr {$k - 1}]] + 0.8}] 1 Mprr [expr {[lindex $size(Mprr) 2] / $prrRows}]
 }
-set top [top Mprr[expr {$prrRows - 1}]]
+set prrTop [top Mprr[expr {$prrRows - 1}]]
 set cx [expr {[right Mprr0] + 2.0}]
 for {set k 1} {$k <= 4} {incr k} {
-  mos Mpr$k n $cx [expr {$py + 1.5 * ($k - 1)}] 1 Mpr
+  mos Mpr$k n $cx [expr {$k == 1 ? $py : [top Mpr[expr {$k - 1}]] + 0.8}] 1 Mpr
 }
 mos Mprf n [expr {[right Mpr1] + 2.0}] $py 1
-ring Rpr p [expr {$px - 1.0}] [expr {$py - 1.0}] [expr {[right Mprf] + 1.0}] [expr {$top + 1.0}]
+ring Rpr p [expr {$px - 1.0}] [expr {$py - 1.0}] [expr {[right Mprf] + 1.0}] [expr {$prrTop + 1.0}]
 
 set y [expr {[top Rpr] + 1.1}]
 foreach {name net} {vss8 VSS ipr8 IPR vpr8 VPR pg8 PG vdd8 VDD} {
@@ -440,7 +446,6 @@ for {set k 0} {$k < $prrRows} {incr k} {sd Mprr$k D ipr8; gate Mprr$k vpr8; sd M
 foreach k {1 2 3 4} {gate Mpr$k vpr8}
 # the chain runs up the column: VDAC, PRM, PRM2, PRM3, PG
 sd Mpr1 D vdac8
-set ya [expr {[dict get $dev(Mpr1) yc] - 0.1}]
 foreach {k side net} {2 S PRM 3 D PRM2 4 S PRM3} {
   set yb [expr {[dict get $dev(Mpr$k) yc] - 0.1}]
   sdto Mpr[expr {$k - 1}] $side $yb $net
@@ -454,18 +459,21 @@ ringpin Rpr top [expr {$px - 0.5}] vss8
 
 set x [expr {max([right Rrsp], [right Rvs]) + 1.8}]
 foreach net {VDD VSS GT VCP VCN IN FB IRST PG} {
-  set trunkx($net) $x
+  set capTrunk($net) $x
   set x [expr {$x + 0.8}]
 }
 set capx [expr {$x + 1.2}]
+proc plates {name topnet bottomnet drop} {
+  set cy [expr {([bottom $name] + [top $name]) / 2.0}]
+  captop $name $::capTrunk($topnet) $cy $topnet
+  capbottom $name $::capTrunk($bottomnet) [expr {$cy - $drop}] $bottomnet
+  lappend ::capvia($topnet) $cy
+  lappend ::capvia($bottomnet) [expr {$cy - $drop}]
+}
 set y 0.0
 foreach {name topnet bottomnet drop} {Cflt VDD GT 6 Cf FB IN 2.4 Cc IN PG 4 Cb FB IRST 3 Ccp VDD VCP 5 Ccn VCN VSS 5} {
   cap $name $capx $y
-  set cy [expr {([bottom $name] + [top $name]) / 2.0}]
-  captop $name $trunkx($topnet) $cy $topnet
-  capbottom $name $trunkx($bottomnet) [expr {$cy - $drop}] $bottomnet
-  lappend capvia($topnet) $cy
-  lappend capvia($bottomnet) [expr {$cy - $drop}]
+  plates $name $topnet $bottomnet $drop
   set y [expr {[top $name] + 2.0}]
 }
 
@@ -473,22 +481,22 @@ foreach {name topnet bottomnet drop} {Cflt VDD GT 6 Cf FB IN 2.4 Cc IN PG 4 Cb F
 
 trunk 0.3 vss0 vss1 vss2 vss3 vss8
 trunk 1.0 vdd0 vdd1 vdd3 vdd4 vdd5 vdd8
-trunk 45.6 ibias0 ibias1 ibias3
-trunk 46.4 gt0 gt3
-trunk 47.2 vdac0 vdac8
-trunk 48.0 pg0 pg7
-trunk 48.8 vs3 vs5
+trunk $trunkx(IBIAS) ibias0 ibias1 ibias3
+trunk $trunkx(GT) gt0 gt3
+trunk $trunkx(VDAC) vdac0 vdac8
+trunk $trunkx(PG) pg0 pg7
+trunk $trunkx(VS) vs3 vs5
 trunk [expr {[right Rpr] + 1.5}] pg7 pg8
 
-trunk $trunkx(VDD) vdd0 {*}$capvia(VDD)
-trunk $trunkx(VSS) vss0 vss5 vss6 vss7 {*}$capvia(VSS)
-trunk $trunkx(GT) gt0 {*}$capvia(GT)
-trunk $trunkx(VCP) vcp0 vcp7 {*}$capvia(VCP)
-trunk $trunkx(VCN) vcn0 vcn7 {*}$capvia(VCN)
-trunk $trunkx(IN) in5 {*}$capvia(IN)
-trunk $trunkx(FB) fb1 {*}$capvia(FB)
-trunk $trunkx(IRST) irst5 {*}$capvia(IRST)
-trunk $trunkx(PG) pg7 {*}$capvia(PG)
+trunk $capTrunk(VDD) vdd0 {*}$capvia(VDD)
+trunk $capTrunk(VSS) vss0 vss5 vss6 vss7 {*}$capvia(VSS)
+trunk $capTrunk(GT) gt0 {*}$capvia(GT)
+trunk $capTrunk(VCP) vcp0 vcp7 {*}$capvia(VCP)
+trunk $capTrunk(VCN) vcn0 vcn7 {*}$capvia(VCN)
+trunk $capTrunk(IN) in5 {*}$capvia(IN)
+trunk $capTrunk(FB) fb1 {*}$capvia(FB)
+trunk $capTrunk(IRST) irst5 {*}$capvia(IRST)
+trunk $capTrunk(PG) pg7 {*}$capvia(PG)
 
 set ports {VDD vdd0 VSS vss0 IN in5 OUT out7 FB fb1 VS vs5 VDAC vdac0 IBIAS ibias1 VCASN casn0 VCASP casp0
            IPR ipr8 VPR vpr8 IRST irst5 CAL cal1 CAL_N caln1}
@@ -497,7 +505,6 @@ set ports {VDD vdd0 VSS vss0 IN in5 OUT out7 FB fb1 VS vs5 VDAC vdac0 IBIAS ibia
 
 # the input runs between two ground tracks
 foreach name {vss5 vss6} {lappend reach($name) {*}$reach(in5)}
-
 
 foreach name [array names track] {
   set xs [lsort -real $reach($name)]
