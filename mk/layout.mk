@@ -31,3 +31,8 @@ $(GDS): xschem/moolark_csa.tcl mk/layout.mk
 	@test -s $@ || { grep -v '^Moving label' $(@D)/moolark_csa.log | tail -40; echo "magic wrote no $@"; exit 1; }
 	@grep '^Magic DRC' $(@D)/moolark_csa.log
 	$(LAYOUT_PYTHON) -c "$$ADD_EXTBLOCK" $@
+
+# plot of the drawn core for the documents; the PNG is committed, so CI need not draw it
+.PHONY: layout-plot
+layout-plot: $(GDS)
+	$(LAYOUT_PYTHON) scripts/render_layout.py $(GDS) doc/moolark_csa_layout.png

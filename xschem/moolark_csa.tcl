@@ -458,7 +458,7 @@ ringpin Rpr top [expr {$px - 0.5}] vss8
 # ---------------------------------------------------------------- capacitors, stacked beside the devices; plates out to the trunks
 
 set x [expr {max([right Rrsp], [right Rvs]) + 1.8}]
-foreach net {VDD VSS GT VCP VCN IN FB IRST PG} {
+foreach net {VDD VCP VCN GT FB IRST VSS IN PG} {
   set capTrunk($net) $x
   set x [expr {$x + 0.8}]
 }
