@@ -106,5 +106,34 @@ meas tran out_base avg v(out) from=28u to=29.9u
 meas tran out_low min v(out) from=30u to=32u
 let peak_2fc_mv = 1000 * (out_base - out_low)
 echo "peak_2fc_mv = $&peak_2fc_mv"
+
+* baseline after done, against the settled one just before the hit; ready once it stays within 1% of the peak
+let t_1us = t_done + 1u
+let t_5us = t_done + 5u
+meas tran out_1us find v(out) at=t_1us
+meas tran out_5us find v(out) at=t_5us
+let baseline_1us_mv = 1000 * (out_1us - out_base)
+let baseline_5us_mv = 1000 * (out_5us - out_base)
+let baseline_1us_pct = 100 * baseline_1us_mv / peak_2fc_mv
+let baseline_5us_pct = 100 * baseline_5us_mv / peak_2fc_mv
+echo "baseline_1us_mv = $&baseline_1us_mv"
+echo "baseline_5us_mv = $&baseline_5us_mv"
+echo "baseline_1us_pct = $&baseline_1us_pct"
+echo "baseline_5us_pct = $&baseline_5us_pct"
+let outside = abs(v(out) - out_base) gt (peak_2fc_mv / 1e5)
+let t_last_out = t_done
+let index = 0
+while index < length(times)
+  if times[index] > t_done
+    if times[index] < 29.9u
+      if outside[index]
+        let t_last_out = times[index]
+      end
+    end
+  end
+  let index = index + 1
+end
+let ready_us = (t_last_out - t_done) * 1e6
+echo "ready_us = $&ready_us"
 .endc
 .end

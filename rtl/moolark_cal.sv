@@ -1,6 +1,7 @@
 // Successive-approximation search for the shared-node trim code.
 // EN is brought in through two flip-flops on the rising clock edge, then we wait one cycle for the bias and VS to
 // settle and test the six code bits from the MSB, keeping a bit when the comparator says VS is above its target.
+// The switches open one cycle before done rises, so that the channel has settled when done tells the user so.
 // The comparator fires on the rising edge of CLK AND cmp_en, so everything behind the synchroniser changes on the
 // falling edge: the DAC gets half a cycle before each decision and cmp_en never moves while CLK is high.
 // EN low clears the whole block, so every enable starts a fresh search from mid-scale.
@@ -33,11 +34,12 @@ module moolark_cal (
   // The state is Gray-coded and synthesis keeps that encoding, so the decoded outputs below never glitch.
   // All zeros is the reset state: Verilator starts every register at zero, and the outputs are then right even
   // before the first clock edge.
-  typedef enum logic [1:0] {
-    IDLE     = 2'b00,
-    SETTLE   = 2'b01,
-    SEARCH   = 2'b11,
-    FINISHED = 2'b10
+  typedef enum logic [2:0] {
+    IDLE     = 3'b000,
+    SETTLE   = 3'b001,
+    SEARCH   = 3'b011,
+    RELEASE  = 3'b010,
+    FINISHED = 3'b110
   } state_t;
 
   (* fsm_encoding = "none" *) state_t state;
@@ -59,19 +61,21 @@ module moolark_cal (
         SEARCH: begin
           if (cmp) kept <= kept | trial;
 
-          if (bits_done == 3'd5) state <= FINISHED;
+          if (bits_done == 3'd5) state <= RELEASE;
           else bits_done <= bits_done + 3'd1;
         end
 
+        RELEASE:  state <= FINISHED;
         FINISHED: ;
+        default:  state <= IDLE;
       endcase
     end
 
   // outputs
-  assign trial  = (state == FINISHED) ? 6'b000000 : 6'b100000 >> bits_done;
+  assign trial  = (state == RELEASE || state == FINISHED) ? 6'b000000 : 6'b100000 >> bits_done;
   assign code   = kept | trial;
   assign cmp_en = (state == SEARCH);
+  assign cal    = (state == IDLE || state == SETTLE || state == SEARCH);
   assign done   = (state == FINISHED);
-  assign cal    = !done;
 
 endmodule

@@ -23,7 +23,7 @@ xcode5 b5 CODE5 VDD VSS sg13g2_buf_1
 xdecbuf DEC cmp_out VDD VSS sg13g2_buf_1
 
 * bias
-xbias VDD VSS IREF en_b en_n ibcsa vcasn vcasp ipr vpr irst ibsh vref idac vtarget moolark_bias
+xbias VDD VSS IREF en_b en_n ibcsa vcasn vcasp ipr vpr irst ibsh vref idac vtarget cal_b cal_n moolark_bias
 
 * amplifier and shaper
 xcsa VDD VSS IN csa_out csa_out vs vdac ibcsa vcasn vcasp ipr vpr irst cal_b cal_n moolark_csa

@@ -110,9 +110,9 @@ def test_code_found(smoke, which):
 
 
 @pytest.mark.parametrize("which", CALIBRATIONS)
-def test_done_within_ten_cycles(smoke, which):
-    # EN is synchronised in two flip-flops, so done comes 8.5 to 9.5 cycles after it, by its phase
-    assert 8.5 <= smoke[f"smoke_cycles_{which}"] <= 10
+def test_done_within_eleven_cycles(smoke, which):
+    # EN is synchronised in two flip-flops, so done comes 9.5 to 10.5 cycles after it, by its phase
+    assert 9.5 <= smoke[f"smoke_cycles_{which}"] <= 11
 
 
 @pytest.mark.parametrize("which", CALIBRATIONS)

@@ -24,6 +24,8 @@ C {devices/iopin.sym} -500 -570 0 0 {name=p12 lab=IBSH}
 C {devices/opin.sym} -500 -540 0 0 {name=p13 lab=VREF}
 C {devices/iopin.sym} -500 -510 0 0 {name=p14 lab=IDAC}
 C {devices/opin.sym} -500 -480 0 0 {name=p15 lab=VTARGET}
+C {devices/ipin.sym} -500 -450 0 0 {name=p16 lab=CAL}
+C {devices/ipin.sym} -500 -420 0 0 {name=p17 lab=CAL_N}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -800 0 0 {name=Mnref[3:0] l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {reference diode, 2 uA} 40 -860 0 0 0.2 0.2 {}
@@ -137,19 +139,19 @@ C {devices/lab_pin.sym} 220 30 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l60 lab=VSS}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=Mnrst l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {10 nA, reset gate hold} 440 -60 0 0 0.2 0.2 {}
+T {reset gate hold, 25 nA at ss_1v08_0c to 50 nA at ff_1v32_70c; the reset saturates at 1/67 of it} 440 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l61 lab=IRST}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l62 lab=NR}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l64 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=Mnnr l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {diode at 10 nA} 440 140 0 0 0.2 0.2 {}
+T {diode; deep in weak inversion, VGS 0.05 to 0.17 V} 440 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l113 lab=NR}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l114 lab=NR}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l116 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Mpnr[1:0] l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {10 nA into the reset diode} 1240 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Mpnr[2:0] l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {15 nA from the 5 nA bank, which DIBL at the full supply lifts to about 30 nA} 1240 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l117 lab=VDD}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l118 lab=PS}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l119 lab=NR}
@@ -215,6 +217,17 @@ C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=Rvf w=0.5e-6 l=984.4e-6 model=rppd body
 T {500k filter into the shaper's 4 pF, to keep divider noise out of band} 420 680 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 570 0 1 {name=l111 lab=VRD}
 C {devices/lab_pin.sym} 600 630 0 1 {name=l112 lab=VREF}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=Mvfn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Filter bypass during cal. Without it VREF and the shaper baseline are still settling when DONE rises, because the filter's time constant is 3 us. About 0.1 mV of charge is left on VREF at release} 200 840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 770 0 1 {name=l150 lab=VRD}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l151 lab=CAL}
+C {devices/lab_pin.sym} 420 830 0 1 {name=l152 lab=VREF}
+C {devices/lab_pin.sym} 420 800 0 1 {name=l153 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=Mvfp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 770 0 1 {name=l154 lab=VREF}
+C {devices/lab_pin.sym} 580 800 0 0 {name=l155 lab=CAL_N}
+C {devices/lab_pin.sym} 620 830 0 1 {name=l156 lab=VRD}
+C {devices/lab_pin.sym} 620 800 0 1 {name=l157 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 1000 400 0 0 {name=Cvr model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 T {1 pF} 1020 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 370 0 1 {name=l91 lab=VREF}

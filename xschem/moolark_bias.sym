@@ -56,5 +56,11 @@ T {IDAC} 115 105 0 1 0.2 0.2 {}
 B 5 137.5 137.5 142.5 142.5 {name=VTARGET dir=out}
 L 7 120 140 140 140 {}
 T {VTARGET} 115 135 0 1 0.2 0.2 {}
+B 5 -142.5 -42.5 -137.5 -37.5 {name=CAL dir=in}
+L 7 -140 -40 -120 -40 {}
+T {CAL} -115 -45 0 0 0.2 0.2 {}
+B 5 -142.5 -12.5 -137.5 -7.5 {name=CAL_N dir=in}
+L 7 -140 -10 -120 -10 {}
+T {CAL_N} -115 -15 0 0 0.2 0.2 {}
 T {@symname} -60 -20 0 0 0.3 0.3 {}
 T {@name} 60 -175 0 0 0.2 0.2 {}

@@ -211,14 +211,14 @@ C {devices/lab_pin.sym} 0 270 0 1 {name=l61 lab=FB}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l62 lab=IN}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 300 0 0 {name=Mrst l=2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {reset, well at OUT; saturates near 150 pA, low current density keeps VSG small} 290 240 0 0 0.2 0.2 {}
+T {Reset, well at OUT. It carries the 100 pA leakage and the input's gate current at 5 to 8 mV, and saturates at 0.37 to 0.71 nA, which sets the return after a hit. A higher saturation current returns faster but adds linear-region noise} 290 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 270 270 0 1 {name=l63 lab=FB}
 C {devices/lab_pin.sym} 230 300 0 0 {name=l64 lab=IRST}
 C {devices/lab_pin.sym} 270 330 0 1 {name=l65 lab=IN}
 C {devices/lab_pin.sym} 270 300 0 1 {name=l66 lab=FB}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 300 0 0 {name=Mrr l=2u w=80u ng=67 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gate hold, 67 fingers as wide as the reset, so the ratio holds; IRST stays above 0.1 V at ss} 540 240 0 0 0.2 0.2 {}
+T {gate hold at 25 to 47 nA from the bias, 67 fingers as wide as the reset so the ratio holds; IRST stays above 0.1 V at ss} 540 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 270 0 1 {name=l67 lab=FB}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l68 lab=IRST}
 C {devices/lab_pin.sym} 520 330 0 1 {name=l69 lab=IRST}

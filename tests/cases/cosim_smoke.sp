@@ -43,7 +43,7 @@ xcmp vdd 0 VS TARGET cmp_clk cmp_out moolark_cmp
 xdec DEC cmp_out vdd 0 sg13g2_buf_1
 
 .control
-tran 5n 30u
+tran 5n 32u
 let level = v(vdd)[0] / 2
 set half = "$&level"
 
