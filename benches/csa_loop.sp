@@ -8,7 +8,7 @@ moolark csa_loop: CSA loop gain by double injection at the feedback pin, at its 
 * shaper's R1 and C1 into the shaper's reference, held as an AC ground by a bench capacitor in place of
 * the OTA's virtual ground
 .subckt csa_loop_core VDD VSS IN IREF CALIN CALNIN C0 C1 C2 C3 C4 C5 CSA_R CSA_L
-xbias VDD VSS IREF VDD VSS ibcsa vcasn vcasp ipr vpr irst ibsh vref idac vtarget moolark_bias
+xbias VDD VSS IREF VDD VSS ibcsa vcasn vcasp ipr vpr irst ibsh vref idac vtarget CALIN CALNIN moolark_bias
 xcsa VDD VSS IN CSA_L CSA_R vs vdac ibcsa vcasn vcasp ipr vpr irst CALIN CALNIN moolark_csa
 xcdec vs VSS cap_cmim w=57.7e-6 l=57.7e-6 m=1
 xdac VDD VSS idac C0 C1 C2 C3 C4 C5 vdac moolark_dac
