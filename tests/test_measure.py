@@ -16,6 +16,7 @@ from moolark import measure  # noqa: E402
 from moolark.measure import MeasureError  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
+LEAKAGE = 100e-12
 
 
 def crrc(time, t_start, tau, amplitude, baseline=0.0):
@@ -383,3 +384,25 @@ def run_post_args(arguments, folder):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, "-m", "moolark.post", *arguments], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=60), None
+
+
+# bench sensor model
+
+def test_shot_resistor_makes_2qi_at_every_temperature():
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    run = subprocess.run([ngspice, "-b", str(CASES / "shot_noise.sp")], cwd=ROOT, env=dict(os.environ),
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    densities = {}
+    for line in run.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if name.startswith("shot_noise_"):
+            densities[int(name[len("shot_noise_"):])] = float(value)
+
+    # 4kT/R of a resistor that follows absolute temperature equals 2qI; a resistor fixed at its 27 C
+    # value would be 4.6% off at 0 C and 6.9% off at 70 C
+    expected = math.sqrt(2 * measure.ELECTRON_CHARGE * LEAKAGE)
+    assert sorted(densities) == [0, 27, 70]
+    for celsius, density in densities.items():
+        assert density == pytest.approx(expected, rel=5e-3), celsius
