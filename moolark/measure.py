@@ -273,14 +273,25 @@ def _listing_value(path, number, text):
     return value
 
 
-def noise_share_percent(total, devices, prefixes):
-    """Share of the output noise power from the named instances and everything inside them."""
-    def under(name, prefix):
-        return name == prefix or name.startswith(prefix + ".") or name.startswith(prefix + "[")
+def _under(name, prefix):
+    return name == prefix or name.startswith(prefix + ".") or name.startswith(prefix + "[")
 
-    chosen = [value for name, value in devices.items() if any(under(name, p) for p in prefixes)]
-    if not chosen:
-        raise MeasureError(f"no device under {', '.join(prefixes)}")
+
+def _power_percent(total, values):
     if total <= 0:
         raise MeasureError("total output noise is not positive")
-    return 100.0 * sum(value ** 2 for value in chosen) / total ** 2
+    return 100.0 * sum(value ** 2 for value in values) / total ** 2
+
+
+def noise_share_percent(total, devices, prefixes):
+    """Share of the output noise power from the named instances and everything inside them."""
+    chosen = [value for name, value in devices.items() if any(_under(name, p) for p in prefixes)]
+    if not chosen:
+        raise MeasureError(f"no device under {', '.join(prefixes)}")
+    return _power_percent(total, chosen)
+
+
+def noise_rest_percent(total, devices, prefixes):
+    """Share of the output noise power from every device outside the named instances."""
+    rest = [value for name, value in devices.items() if not any(_under(name, p) for p in prefixes)]
+    return _power_percent(total, rest)

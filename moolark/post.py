@@ -7,13 +7,15 @@ from pathlib import Path
 from moolark import measure
 
 USAGE = """\
-usage: python3 -m moolark.post noise|pulse|linearity [--share NAME=INSTANCE,...]...
+usage: python3 -m moolark.post noise|pulse|linearity [--share NAME=INSTANCE,...]... [--rest NAME]
 
 Reads the files below from $SIGNOFF_DIR and prints `name = value` lines:
   noise      enc_e      from noise.txt, pulse.txt and pulse_info.txt
              NAME_share_pct for each --share: the share of the output noise
              power from those instances and all inside them, read from
              noise_devices.txt (for example --share bias=xa.xbias)
+             NAME_share_pct for --rest: the share of every device outside
+             all the --share instances
   pulse      tpeak_ns and peak_mv   from pulse.txt and pulse_info.txt, and
              tpeak_2p_ns and peak_2p_mv from pulse_2p.txt, the same charge
              into a 2 pF sensor
@@ -50,18 +52,21 @@ def _pulse(folder):
     return time, out, charge, t_start
 
 
-def noise(folder, shares):
+def noise(folder, shares, rest=None):
     freq, density = measure.read_trace(folder / "noise.txt")
     time, out, charge, t_start = _pulse(folder)
     figures = {"enc_e": measure.enc_electrons(freq, density, charge, time, out, t_start)}
-    if shares:
+    if shares or rest:
         total, devices = measure.read_noise_listing(folder / "noise_devices.txt")
         for name, instances in shares.items():
             figures[f"{name}_share_pct"] = measure.noise_share_percent(total, devices, instances)
+        if rest:
+            listed = [prefix for instances in shares.values() for prefix in instances]
+            figures[f"{rest}_share_pct"] = measure.noise_rest_percent(total, devices, listed)
     return figures
 
 
-def pulse(folder, shares):
+def pulse(folder, shares, rest=None):
     time, out, _, t_start = _pulse(folder)
     figures = {}
     for suffix, trace in (("", (time, out)), ("_2p", measure.read_trace(folder / "pulse_2p.txt"))):
@@ -71,7 +76,7 @@ def pulse(folder, shares):
     return figures
 
 
-def linearity(folder, shares):
+def linearity(folder, shares, rest=None):
     charges, peaks = measure.read_trace(folder / "peaks.txt")
     return {"inl_pct": measure.inl_percent(charges, peaks, FULL_SCALE_CHARGE)}
 
@@ -89,16 +94,27 @@ def main(argv=None):
         return 2
     kind, options = argv[0], argv[1:]
     shares = {}
+    rest = None
     while options:
-        if len(options) < 2 or options[0] != "--share" or "=" not in options[1]:
+        if len(options) < 2 or kind != "noise":
             sys.stderr.write(USAGE)
             return 2
-        name, _, instances = options[1].partition("=")
-        if not name or not instances or kind != "noise":
-            sys.stderr.write(USAGE)
-            return 2
-        shares[name] = instances.split(",")
+        option, value = options[:2]
         options = options[2:]
+        if option == "--share" and "=" in value:
+            name, _, instances = value.partition("=")
+            if not name or not instances or name in shares or "" in instances.split(","):
+                sys.stderr.write(USAGE)
+                return 2
+            shares[name] = instances.split(",")
+        elif option == "--rest" and value and rest is None:
+            rest = value
+        else:
+            sys.stderr.write(USAGE)
+            return 2
+    if rest in shares:
+        sys.stderr.write(USAGE)
+        return 2
 
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -110,7 +126,7 @@ def main(argv=None):
         return 2
 
     try:
-        figures = KINDS[kind](folder, shares)
+        figures = KINDS[kind](folder, shares, rest)
     except measure.MeasureError as err:
         sys.stderr.write(f"moolark.post {kind}: {err}\n")
         return 1

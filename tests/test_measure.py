@@ -360,6 +360,41 @@ def test_noise_share_is_a_power_share():
     assert measure.noise_share_percent(total, devices, ["xa.xbias", "xa.xcsa.xmnc"]) == pytest.approx(8.0)
 
 
+def test_noise_rest_is_what_no_share_names():
+    total, devices = measure.read_noise_listing(CASES / "measure_noise_listing.txt")
+    # left: xmnc 4%, the bias mirror 4% and xr1 8%; rc0 is silent
+    assert measure.noise_rest_percent(total, devices, ["xa.xcsa.xmn", "xa.xcsa.xmtop"]) == pytest.approx(16.0)
+    assert measure.noise_rest_percent(total, devices, []) == pytest.approx(84.0)
+    assert measure.noise_rest_percent(total, devices, ["xa"]) == pytest.approx(0.0)
+
+
+def test_post_noise_rest(tmp_path):
+    write_pulse_files(tmp_path)
+    freq = np.linspace(0, 4e6, 41)
+    write_wrdata(tmp_path / "noise.txt", freq, np.full(freq.size, 50e-9))
+    shutil.copy(CASES / "measure_noise_listing.txt", tmp_path / "noise_devices.txt")
+    result, _ = run_post_args(["noise", "--share", "input=xa.xcsa.xmn", "--share", "top=xa.xcsa.xmtop",
+                               "--rest", "other"], tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["input_share_pct"]) == pytest.approx(36.0)
+    assert float(figures["top_share_pct"]) == pytest.approx(32.0)
+    assert float(figures["other_share_pct"]) == pytest.approx(16.0)
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--rest", "other", "--rest", "again"],
+    ["--share", "other=xa.xbias", "--rest", "other"],
+    ["--share", "bias=xa.xbias", "--share", "bias=xa.xcsa"],
+    ["--share", "bias=xa.xbias,"],
+    ["--rest"],
+])
+def test_post_noise_rejects_bad_share_options(tmp_path, arguments):
+    result, _ = run_post_args(["noise", *arguments], tmp_path)
+    assert result.returncode == 2
+    assert "usage" in result.stderr
+
+
 def test_noise_share_of_nothing_fails():
     total, devices = measure.read_noise_listing(CASES / "measure_noise_listing.txt")
     with pytest.raises(measure.MeasureError):
