@@ -35,12 +35,6 @@ xsensor in 0 moolark_sensor
 * next-stage load
 cload out 0 0.5p
 
-* The comparator's output latch holds its last decision, and with the clock stopped it has no DC state of its
-* own: the operating point leaves it half way, drawing about 23 uA. A transient starts it as after a low
-* decision. A .nodeset does not survive ngspice's gmin stepping, which every operating point of this deck
-* needs, so .op, .ac and .noise still see the latch half way; only the bench supply carries that current.
-.ic v(xa.xcmp.q)=0 v(xa.xcmp.qb)={vdd}
-
 * tells the trim search that a comparator is present, whose idle current it then prints
 .control
 set drive_comparator

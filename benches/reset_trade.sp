@@ -1,13 +1,14 @@
 moolark reset trade: ENC against the return time of 2 and 10 fC, over the reset's hold current
 .param cdet=1p
-.param qin=1f tq=2u hold_extra=0
+.param qin=1f tq=200n hold_extra=0
 .include spice/moolark_analog.spice
 .include benches/sensor.spice
 .include benches/analog_drive.spice
 xshot in 0 moolark_shot
 
 * A study, not the product: hold_extra moves the gate-hold current of the reset by a bench current at its
-* node, so that one netlist gives the whole trade. The reset saturates at 1/67 of the hold current.
+* node, so that one netlist gives the whole trade. The reset saturates at 1/67 of the hold current. It names
+* devices inside the CSA, so it runs on the schematic (signoff sim ... --schematic).
 ihold xa.irst 0 {hold_extra}
 
 iq in 0 dc 0 ac 1 pwl(0 0 {tq} 0 {tq+0.5n} {qin/4.5n} {tq+4.5n} {qin/4.5n} {tq+5n} 0)
@@ -20,19 +21,10 @@ let reset_vsd_mv = (v(xa.csa_out) - v(in)) * 1e3
 echo "hold_na = $&hold_na"
 echo "reset_vsd_mv = $&reset_vsd_mv"
 
-* ENC, as in the noise bench
-noise v(out) iq dec 20 1k 100meg 1
-print all > noise_devices.txt
-setplot previous
-wrdata noise.txt onoise_spectrum
-tran 0.2n 3.5u
-wrdata pulse.txt v(out)
-setplot new
-let charge = 1e-15
-let t_start = 2e-6
-wrdata pulse_info.txt charge t_start
+source benches/noise_run.ctl
 
 * return to baseline: OUT back within 1% of the 2 fC peak, the CSA output within 1 mV
+alterparam tq = 2u
 foreach q 2f 10f
   alterparam qin = $q
   reset

@@ -42,12 +42,12 @@ alterparam cal = 0
 reset
 echo "trim_code = $&trim_code"
 
-* comparator supply at the code found, switches open: the currents of its devices whose source is VDD, after
-* 20 ns of a transient whose operating point holds the latch (gate and junction leakage of a few pA left out)
+* comparator supply at the code found, switches open: the currents of its devices whose source is VDD, in the
+* operating point, where CLR holds its latch (gate and junction leakage of a few pA left out)
 if $?drive_comparator
-  tran 1n 20n
+  op
   let cmp_supply = 0
-  foreach device md1p md2p md3p md4p mh1 mh2 mo1 mo5 mr1 mr2 mr3 mr4 mpp mpn mbsp mbrp mq1 mqb1 mop mdp
+  foreach device md1p md2p md3p md4p mh1 mh2 mo1 mo5 mr1 mr2 mr3 mr4 mpp mpn mbsp mbrp mq0 mqb1 mop mdp
     let cmp_supply = cmp_supply + abs(@n.xa.xcmp.x{$device}.nsg13_lv_pmos[ids])
   end
   let cmp_supply_na = cmp_supply * 1e9

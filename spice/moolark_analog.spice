@@ -35,6 +35,7 @@ xcdec vs VSS cap_cmim w=57.7e-6 l=57.7e-6 m=1
 
 * trim loop
 xdac VDD VSS idac b0 b1 b2 b3 b4 b5 vdac moolark_dac
-xcmp VDD VSS vs vtarget cmp_clk cmp_out moolark_cmp
+xcmpclr cmp_clr CMP_EN VDD VSS sg13g2_inv_1
+xcmp VDD VSS vs vtarget cmp_clk cmp_out cmp_clr moolark_cmp
 
 .ends

@@ -29,6 +29,7 @@ C {ipin.sym} -380 -800 0 0 {name=p3 lab=INP}
 C {ipin.sym} -380 -760 0 0 {name=p4 lab=INN}
 C {ipin.sym} -380 -720 0 0 {name=p5 lab=CLK}
 C {opin.sym} -400 -660 0 0 {name=p6 lab=OUTP}
+C {ipin.sym} -380 -620 0 0 {name=p7 lab=CLR}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -900 0 0 {name=MD1P l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -900 0 0 {name=l1 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 20 -930 0 1 {name=l2 sig_type=std_logic lab=VDD}
@@ -216,9 +217,21 @@ C {lab_pin.sym} 1830 150 0 0 {name=l145 sig_type=std_logic lab=op}
 C {lab_pin.sym} 1870 120 0 1 {name=l146 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 1870 180 0 1 {name=l147 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1870 150 0 1 {name=l148 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -350 0 0 {name=MQ0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {CLR holds the latch with OUTP low while the comparator is not in use, so that its state is defined
+after calibration and in an operating point, where the bare latch settles half way} 2100 -450 0 0 0.3 0.3 {}
+C {lab_pin.sym} 2080 -350 0 0 {name=l217 sig_type=std_logic lab=CLR}
+C {lab_pin.sym} 2120 -380 0 1 {name=l218 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 -320 0 1 {name=l219 sig_type=std_logic lab=q0}
+C {lab_pin.sym} 2120 -350 0 1 {name=l220 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 350 0 0 {name=MQ5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2080 350 0 0 {name=l221 sig_type=std_logic lab=CLR}
+C {lab_pin.sym} 2120 320 0 1 {name=l222 sig_type=std_logic lab=q}
+C {lab_pin.sym} 2120 380 0 1 {name=l223 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 350 0 1 {name=l224 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -100 0 0 {name=MQ1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 -100 0 0 {name=l149 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 2120 -130 0 1 {name=l150 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 -130 0 1 {name=l150 sig_type=std_logic lab=q0}
 C {lab_pin.sym} 2120 -70 0 1 {name=l151 sig_type=std_logic lab=q1}
 C {lab_pin.sym} 2120 -100 0 1 {name=l152 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2350 -100 0 0 {name=MQ2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

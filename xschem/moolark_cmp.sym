@@ -29,5 +29,8 @@ T {INP} -75 -47.5 0 0 0.2 0.2 {}
 T {INN} -75 -7.5 0 0 0.2 0.2 {}
 T {CLK} -75 32.5 0 0 0.2 0.2 {}
 T {OUTP} 75 -7.5 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=CLR dir=in}
+L 7 80 40 100 40 {}
+T {CLR} 75 32.5 0 1 0.2 0.2 {}
 T {@symname} -45 -30 0 0 0.25 0.25 {}
 T {@name} 85 -75 0 0 0.2 0.2 {}

@@ -39,7 +39,8 @@ ctarget TARGET 0 1p
 
 * the comparator path as in moolark_analog
 xand cmp_clk CLK CMP_EN vdd 0 sg13g2_and2_1
-xcmp vdd 0 VS TARGET cmp_clk cmp_out moolark_cmp
+xclr cmp_clr CMP_EN vdd 0 sg13g2_inv_1
+xcmp vdd 0 VS TARGET cmp_clk cmp_out cmp_clr moolark_cmp
 xdec DEC cmp_out vdd 0 sg13g2_buf_1
 
 .control
