@@ -426,9 +426,15 @@ ringpin Rvs bottom [expr {[left Rvs] + 1.0}] vs5
 set py [expr {[ty vdd5] + 2.5}]
 set px 3.0
 track vdac8 VDAC [expr {$py - 1.3}]
+# a substrate tap across the middle of the replica rows keeps every part of them within 20 um of a tie (LU.b)
+set tapRow [expr {$prrRows / 2}]
 for {set k 0} {$k < $prrRows} {incr k} {
-  mos Mprr$k n $px [expr {$k == 0 ? $py : [top Mprr[expr {$k - 1}]] + 0.8}] 1 Mprr [expr {[lindex $size(Mprr) 2] / $prrRows}]
+  set y [expr {$k == 0 ? $py : [top Mprr[expr {$k - 1}]] + ($k == $tapRow ? 2.4 : 0.8)}]
+  mos Mprr$k n $px $y 1 Mprr [expr {[lindex $size(Mprr) 2] / $prrRows}]
 }
+set tapY [expr {[top Mprr[expr {$tapRow - 1}]] + 1.2}]
+box values [expr {$px - 1.3}] [expr {$tapY - 0.25}] [expr {[right Mprr0] + 0.5}] [expr {$tapY + 0.25}]
+sg13g2::subconn_draw
 set prrTop [top Mprr[expr {$prrRows - 1}]]
 set cx [expr {[right Mprr0] + 2.0}]
 for {set k 1} {$k <= 4} {incr k} {
