@@ -1,5 +1,5 @@
 moolark_cmp offset, overdrive and decision delay
-.param vcm_low=0.85 span=10m
+.param vcm_low=0.85
 
 * Charges are kept to 0.1 fC: at the default 10 fC the integration error on the 1 pF held gates
 * reached a few mV and inverted decisions at 1 mV.
@@ -19,14 +19,15 @@ ben en_mix 0 v = v(en_on) > 0.5 ? v(vdd) : v(en_src)
 ren en_mix en_in 1k
 xand cmp_clk clk_in en_in vdd 0 sg13g2_and2_1
 
-* inputs: common mode, plus a ramp for the trip points or a 1 mV square wave about the trip point
+* inputs: common mode, plus a scaled unit ramp for the trip points or a 1 mV square wave about the trip point
 vcm cm 0 {vcm_low}
 vramp_on ramp_on 0 1
 vshift shift 0 0
-vramp ramp 0 pwl(0 {-span} 2u {-span} 102u {span} 104u {span} 204u {-span})
+vspan ramp_span 0 10m
+vramp ramp 0 pwl(0 -1 1u -1 26u 1 27u 1 52u -1)
 vsquare square 0 pwl(0 -1m 1u -1m 1.002u 1m 2u 1m 2.002u -1m 3u -1m 3.002u 1m 4u 1m 4.002u -1m 5u -1m
 + 5.002u 1m 6u 1m 6.002u -1m 7u -1m 7.002u 1m 8u 1m 8.002u -1m)
-binp inp_src 0 v = v(cm) + v(shift) + (v(ramp_on) > 0.5 ? v(ramp) : v(square))
+binp inp_src 0 v = v(cm) + v(shift) + (v(ramp_on) > 0.5 ? v(ramp_span) * v(ramp) : v(square))
 
 * source impedances: VS with its decoupling, and the target with its 1 pF
 rinp inp_src inp 5k
@@ -46,20 +47,25 @@ foreach tag 085 120
   let cm_volts = $tag / 100
   alter vcm dc = $&cm_volts
 
-  * trip points on a ramp up and a ramp down, 0.2 mV a clock cycle
+  * trip points on a ramp up and a ramp down of 25 decisions each, first over +-12.5 mV
+  * (1 mV a decision), then +-1.25 mV (0.1 mV) and +-0.25 mV (0.02 mV) about the last trip point
   alter vramp_on dc = 1
   alter ven_on dc = 1
-  alter vshift dc = 0
-  tran 20n 204u
-  let level = v(vdd)[0] / 2
-  set half = "$&level"
-  meas tran t_up when v(dec)=$half rise=1 from=2u
-  meas tran t_down when v(dec)=$half fall=1 from=104u
-  let diff = v(inp_src) - v(cm)
-  meas tran v_up find diff at=$&t_up
-  meas tran v_down find diff at=$&t_down
-  let trip = (v_up + v_down) / 2
-  set trip = "$&trip"
+  set trip = 0
+  foreach half_span 12.5m 1.25m 0.25m
+    alter vshift dc = $trip
+    alter vspan dc = $half_span
+    tran 20n 52u
+    let level = v(vdd)[0] / 2
+    set half = "$&level"
+    meas tran t_up when v(dec)=$half rise=1 from=1u
+    meas tran t_down when v(dec)=$half fall=1 from=27u
+    let diff = v(inp_src) - v(cm)
+    meas tran v_up find diff at=$&t_up
+    meas tran v_down find diff at=$&t_down
+    let trip = (v_up + v_down) / 2
+    set trip = "$&trip"
+  end
   let offset_mv = trip * 1e3
   let hysteresis_mv = (v_up - v_down) * 1e3
   echo "cmp_offset_{$tag}_mv = $&offset_mv"
