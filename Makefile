@@ -1,7 +1,8 @@
 # Moolark channel build
 #   make            netlists of the leaf cells and the d_cosim library
 #   make test       pytest on the measurement package
-#   make signoff    the whole sign-off run
+#   make rules      the project's own LU.b and wide-metal measurement on the drawn CSA
+#   make signoff    the whole sign-off run of both configurations
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -31,6 +32,7 @@ test:
 
 signoff: all
 	signoff run signoff/moolark.toml
+	signoff run signoff/moolark_csa.toml
 
 clean:
 	rm -rf $(BUILD)

@@ -35,7 +35,9 @@ cinp inp 0 5p
 rinn cm inn 90k
 cinn inn 0 1p
 
-xcmp vdd_cmp 0 inp inn cmp_clk outp moolark_cmp
+* CLR as in the channel: the latch is held while the clock is gated off
+xclr clr en_in vdd 0 sg13g2_inv_1
+xcmp vdd_cmp 0 inp inn cmp_clk outp clr moolark_cmp
 xbuf dec outp vdd 0 sg13g2_buf_1
 xload dec_b dec vdd 0 sg13g2_inv_1
 
