@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first cut was built, with its cause and the fix taken. Figures come from `signoff sim` runs of the bench that each entry names (`signoff sim signoff/moolark.toml BENCH --corner CORNER --samples 0`), made on 2026-12-25 on the schematic netlists of the design as it then stood, at tt_1v20_27c unless a corner is given. Those runs' folders are not kept; the figures of the design as it is now are in the design review table and the README.
+Each entry is a failure met while the channel was built, with its cause and the fix taken. Figures come from `signoff sim` runs of the bench that each entry names (`signoff sim signoff/moolark.toml BENCH --corner CORNER --samples 0`), made on 2026-12-25 on the netlists of the design as it then stood, at tt_1v20_27c unless a corner is given. The entries up to "Measurement code" are from the first cut, on schematic netlists. The last part, "Review repairs and the drawn core", comes from the work after the review of the first landing, and says for each figure whether the CSA was its schematic or its extracted layout. Those runs' folders are not kept; the figures of the design as it is now are in the design review table and the README.
 
 ## CSA and bias
 
@@ -59,3 +59,31 @@ Each entry is a failure met while the first cut was built, with its cause and th
 ## Measurement code
 
 **Least squares in coulombs.** `inl_percent` gave 91% because numpy's solver dropped the 1e-15 charge column as rank-deficient. The format test caught it; the fit now runs in units of full scale.
+
+## Review repairs and the drawn core
+
+**Shaper baseline still settling at done.** The channel bench showed the shaper output 5.0 mV off its final baseline 1 us after done, and 1.5 mV off after 5 us (schematic CSA). OUT follows VREF at DC, and VREF was still charging from enable through the bias cell's 500 kOhm filter into 5 pF, a 3.3 us time constant. Fix: the filter is bypassed while `cal` is high (a CMOS switch in the bias cell, which now takes CAL and CAL_N). The baseline at done + 1 us fell to 0.13 mV.
+
+**Switches opened with done.** With VREF mended, what remained was the CSA output moving from the level that the Cf reset switch held (the input) to the input plus the reset's own drop, with the charge that the opening switches leave. Fix: the logic opens the switches one cycle before done rises (a RELEASE state), so done comes 10 cycles after enable instead of 9. At ff_1v32_70c the baseline is still 2.1% of a 2 fC peak off 1 us after done (extracted CSA), because the reset's time constant there is a few microseconds; the channel bench prints the time from done until the baseline stays within 1% (`ready_us`).
+
+**Smaller switches made the opening worse.** Cutting the nMOS halves of the Cf reset and bypass switches to 0.15 um moved the baseline error at done + 1 us at ff_1v32_70c from +1.7% to -1.2%, with a longer tail (schematic CSA), because the switches' charge had been carrying the CSA output part of the way to its final level. Fix: none; the switches stay at 0.5 um.
+
+**Reset hold current twice its stated value.** The reset gate hold ran at 22 nA at tt, not the 10 nA of its comment: the nanoamp pMOS mirror that feeds it works at the full supply across its output and at 0.27 V across its diode, and DIBL in the 2 um devices doubles the current. Fix: the hold current was chosen on the ENC against the return time (reset_trade bench, design review R2), three units instead of two, and the comments give the current that flows, 25 to 47 nA over the corners.
+
+**Quieter top source did not pay.** Degeneration of 20 kOhm in place of 15 kOhm cut the top source's share of the output noise from 17% to 14% at tt, but the ENC fell by only 2.2 e- at tt and 0.4 e- at ff_1v32_70c (noise bench, schematic CSA), because the pMOS input's share rose, and the top units lost 15 mV of their 140 mV at ss_1v08_0c. Fix: none; the 15 kOhm units are kept.
+
+**Trim range followed the passives.** At ss MOS with bcs passives the code reached 60 of 63. The taps and the target are both currents into rppd, while the code needed follows the input pMOS's VSG. Fix: the DAC string hangs from VDD through a pMOS diode at the input pMOS's current density in its own well, so the code follows only the VSG difference, and the step is 2.5 mV. The first cut of the replica landed at code 47 at tt, because the offset had been taken from a stand-alone deck at 10 uA while the string runs at 11.4 uA in the channel; the mid-tap drop was then set from the trim search over the corners and crossings.
+
+**Shot-noise resistor made no noise.** Its value was an expression of `temper`, which ngspice turns into a behavioural source. Fix: a plain value with tc1, so that R follows absolute temperature and 4kT/R is 2qI at every corner; tests/cases/shot_noise.sp checks it at 0, 27 and 70 C.
+
+**Comparator latch half way in every operating point.** The SR latch at the comparator output has no DC state of its own while the clock is stopped, and the operating point left it half way, drawing 22.7 uA. A `.nodeset` is dropped after the first gmin step, which every operating point of the analog benches needs, and an asymmetric latch resolved only with a third more pull-down. Fix: a CLR input (CMP_EN inverted) holds the latch with its output low while the comparator is idle, so that its state is defined after calibration and in every operating point. Its supply current at the operating point is now 0.55 nA at tt.
+
+**pMOS transconductance read from the closed loop.** The first figure of the pMOS's share of the transconductance (138 uS, 19%) came from the closed-loop ratio of its gate-source voltage to the input, which VS also follows through the pMOS's own gds. Fix: the input and the output are driven in two AC runs whose sum holds the CSA output at AC ground.
+
+**Device probes on the extracted CSA.** Once the CSA is extracted its devices are renumbered, so the noise bench's probe of the reset current and its shares by CSA device stopped the run. Fix: the noise bench keeps only figures that hold on the extracted CSA, with the CSA as one share, and noise_breakdown names the CSA's devices in a run on the schematic.
+
+**Replica rows beyond the substrate ties.** The project's own LU.b measurement found three strips in the middle of the 29 replica rows 22.3 um from the nearest substrate tie. The kit's deck passed them, since it flags only an N+ area that touches no tie's 20 um surround, while the rule asks for every part of the area. Fix: a substrate tap across the middle of the rows; the worst distance is now 11.8 um.
+
+**Layout slips caught while drawing.** Magic's cap_cmim generator clamps w and l to 30 um unless wmax and lmax are raised, which the 51.6 um mirror filter needs. Ring-tap vias 0.4 um from a ring corner left a Metal1 notch (M1.b), so taps keep 0.5 um from corners. A bottom-plate tab drawn from the wrong end failed Metal5's minimum area. A ring-tap stub landed on drain stubs of the input nMOS and of the reset switch, which the script's own short check caught.
+
+**Feedback coupling in the layout.** The IN and FB trunks beside the capacitors ran side by side and put 5.9 fF across the 50 fF Cf. Fix: VSS between them, which leaves 2.3 fF. The extracted CSA still gives a 2 fC pulse 8.6% below the schematic's (32.1 against 35.1 mV in the pulse bench at tt), from that coupling and the 24 fF the layout adds on IN, and the ENC rises by about the same share.
