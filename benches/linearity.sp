@@ -26,7 +26,8 @@ while index < 7
   let charge = charges[index]
   alterparam qin = $&charge
   reset
-  tran 0.2n 1.5u
+  * 1 ns steps: 0.2 ns took four times as long at ff_1v32_70c and moved the 10 fC peak by 0.2%
+  tran 1n 1.5u
   meas tran baseline avg v(out) from=150n to=195n
   meas tran lowest min v(out) from=200n to=1.5u
   let peaks[index] = baseline - lowest

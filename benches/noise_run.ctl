@@ -6,7 +6,7 @@ print all > noise_devices.txt
 setplot previous
 wrdata noise.txt onoise_spectrum
 
-tran 0.2n 1.5u
+tran 1n 1.5u
 wrdata pulse.txt v(out)
 setplot new
 let charge = 1e-15

@@ -9,12 +9,12 @@ iq in 0 pwl(0 0 {tq} 0 {tq+0.5n} {qin/4.5n} {tq+4.5n} {qin/4.5n} {tq+5n} 0)
 
 .control
 source benches/trim_search.ctl
-tran 0.2n 1.5u
+tran 1n 1.5u
 wrdata pulse.txt v(out)
 * the same charge into a 2 pF sensor, at the code just found (the sensor does not move the operating point)
 alterparam cdet=2p
 reset
-tran 0.2n 1.5u
+tran 1n 1.5u
 wrdata pulse_2p.txt v(out)
 setplot new
 let charge = 2e-15

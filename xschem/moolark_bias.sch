@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 220 30 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l60 lab=VSS}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=Mnrst l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {reset gate hold, 25 nA at ss_1v08_0c to 50 nA at ff_1v32_70c; the reset saturates at 1/67 of it} 440 -60 0 0 0.2 0.2 {}
+T {reset gate hold, 25 nA at ss_1v08_0c to 47 nA at ff_1v32_70c; the reset saturates at 1/67 of it} 440 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l61 lab=IRST}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l62 lab=NR}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l63 lab=VSS}

@@ -87,3 +87,7 @@ Each entry is a failure met while the channel was built, with its cause and the 
 **Layout slips caught while drawing.** Magic's cap_cmim generator clamps w and l to 30 um unless wmax and lmax are raised, which the 51.6 um mirror filter needs. Ring-tap vias 0.4 um from a ring corner left a Metal1 notch (M1.b), so taps keep 0.5 um from corners. A bottom-plate tab drawn from the wrong end failed Metal5's minimum area. A ring-tap stub landed on drain stubs of the input nMOS and of the reset switch, which the script's own short check caught.
 
 **Feedback coupling in the layout.** The IN and FB trunks beside the capacitors ran side by side and put 5.9 fF across the 50 fF Cf. Fix: VSS between them, which leaves 2.3 fF. The extracted CSA still gives a 2 fC pulse 8.6% below the schematic's (32.1 against 35.1 mV in the pulse bench at tt), from that coupling and the 24 fF the layout adds on IN, and the ENC rises by about the same share.
+
+**Linearity bench out of time at ff_1v32_70c.** Once the CSA was extracted, the linearity bench at ff_1v32_70c ran for more than 30 minutes and gave no value in the sign-off run, which then failed. Each transient took about 290 s there against about 70 s at 1 ns steps, on a copy of the same deck. Fix: the pulse, linearity and noise benches step at 1 ns instead of 0.2 ns, which moves the 8 and 10 fC peaks at ff_1v32_70c by 0.2%.
+
+**INL at the fast crossing with wcs passives.** `make crossings` gave an INL of 1.10% at ff_1v32_70c_wcs against the specification's 1.0%. The gain rises with charge there, from 12.6 mV/fC at 0.5 fC to 14.5 mV/fC at 10 fC, and by 8% at ff_1v08_70c, against 2 to 3% at the other corners. Our reading, which no run has checked yet, is that the reset works in its linear region for small hits and saturates for large ones, so its discharge during the peaking time takes a larger share of a small hit. Its time constant is shortest at the fast corners, where the hold current is largest, and the wcs passives lengthen the peaking time. Fix: none yet. The case stands in the pending list with its figure, and a hold current that varies less over the corners is the first thing to try.
