@@ -2,7 +2,7 @@
 
 Moolark is one readout channel for a hybrid-pixel X-ray chip on IHP SG13G2: a self-calibrating charge-sensitive amplifier (CSA) followed by a CR-RC shaper, delivered as hard IP for analog designers. It runs from one 1.2 V supply (1.08 to 1.32 V, 0 to 70 C) on sg13_lv devices and reads a 1 pF sensor with 100 pA of leakage at about 200 ns peaking.
 
-The CSA is a cascoded current-reuse inverter with both input devices in weak inversion. The nMOS gate is the input, and the pMOS gate is AC-coupled through C_c and biased from a 6-bit trim DAC through a MOS pseudo-resistor. At enable, a successive-approximation search (SystemVerilog, run inside ngspice through d_cosim and Verilator) trims the DAC until the shared source node VS of the two input devices sits at its target, so the top current source keeps its headroom at every corner. The calibration switches open one cycle before DONE rises, the comparator clock stops and its latch is cleared, and the channel accepts charge. The CSA is drawn in Magic and every row is simulated with its extracted netlist. The design notes (doc/design.md) explain the choices, with the noise trade and the reset.
+The CSA is a cascoded current-reuse inverter with both input devices in weak inversion. The nMOS gate is the input, and the pMOS gate is AC-coupled through C_c and biased from a 6-bit trim DAC through a MOS pseudo-resistor. At enable, a successive-approximation search (SystemVerilog, run inside ngspice through d_cosim and Verilator) trims the DAC until the shared source node VS of the two input devices sits at its target, so the top current source keeps its headroom at every corner. The calibration switches open one cycle before DONE rises, the comparator clock stops and its latch is cleared, and the channel accepts charge. The CSA is drawn in Magic and every row is simulated with its extracted netlist. The design notes in `doc/` explain the choices, with the noise trade and the reset.
 
 ## Block diagram
 
@@ -21,11 +21,32 @@ The CSA is a cascoded current-reuse inverter with both input devices in weak inv
 
 ## Results
 
-RESULTS_INTRO
+All figures below come from the sign-off run of 2026-12-25, `signoff run signoff/moolark.toml` as `make signoff` and CI run it, whose last line was `SIGNOFF OPEN moolark (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Every bench simulates the extracted CSA (its layout with wiring capacitance) with the shaper, bias, DAC and comparator as schematics, which is what the Netlist column says. signoff's own table calls these rows "met on the schematic", because the cells around the CSA have no layout. Each value is the worst over the corners that the row names (tt_1v20_27c, ss_1v08_0c, ff_1v32_70c), the corner named is where it fell, and the range is over those corners.
 
-RESULTS_TABLE
+| Row | Limit | Value | Corner | Range | Netlist |
+|---|---|---|---|---|---|
+| enc | at most 200 e- | 187.8 e- | ff_1v32_70c | 144.7 to 187.8 | extracted CSA |
+| enc_stretch (stretch) | at most 120 e- | 187.8 e-, missed | ff_1v32_70c | 144.7 to 187.8 | extracted CSA |
+| peaking_time | 150 to 260 ns | 162.3 ns | ff_1v32_70c | 162.3 to 224.5 | extracted CSA |
+| inl | at most 1.0 % | 0.69 % | ff_1v32_70c | 0.085 to 0.69 | extracted CSA |
+| pm_amplifier (0.5, 1, 2 pF) | at least 55 deg | 98.9 deg | ss_1v08_0c, 0.5 pF | 98.9 to 159.0 | extracted CSA |
+| pm_shaper | at least 55 deg | 101.7 deg | tt_1v20_27c | 101.7 to 102.2 | extracted CSA |
+| shared_node | at most 25 mV | 11.7 mV | ff_1v32_70c | 1.2 to 11.7 | extracted CSA |
+| shared_node_mismatch (10 samples) | at most 25 mV | 9.1 mV | tt_1v20_27c, sample 8 | 3.0 to 9.1 | extracted CSA |
+| shared_node_stretch (stretch) | at most 10 mV | 11.7 mV, missed | ff_1v32_70c | 1.2 to 11.7 | extracted CSA |
+| calibration_cycles | at most 12 | 10 | all | 10 | extracted CSA |
+| comparator_stopped | 0 edges | 0 | all | 0 | extracted CSA |
+| function_typical | 30 to 60 mV | 32.0 mV | tt_1v20_27c | | extracted CSA |
+| function | at least 25 mV | 30.2 mV | ff_1v32_70c | 30.2 to 32.0 | extracted CSA |
+| power | at most 120 uW | 107.3 uW | tt_1v20_27c | | extracted CSA |
+| pseudo_resistor | at least 1 GOhm | 1.21 GOhm | tt_1v20_27c | 1.21 to 1.35 | extracted CSA |
+| model_agreement | at most 3 % | not built | | | |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | | | |
+| logic_routed, logic_slack_slow, logic_slack_fast | 0 violations, slack at least 0 | not built | | | |
 
-Every row not met and every part not yet built is listed with its reason in `signoff/pending`, which CI prints. The design review table with its runs is in doc/design_review.rst, the failures met on the way in doc/failures.md, the corner crossings in doc/crossings.md and the calibration Monte Carlo in doc/mismatch.md.
+The crossings of the specification's ranges that the sign-off corners leave out meet every row but one: the INL is 1.10% at fast MOS, 1.32 V and 70 C with wcs passives (`make crossings` of 2026-12-25), which stands in the pending list. The calibration Monte Carlo (`make mismatch` of 2026-12-25) keeps the shared node within 9.1 mV over 50 samples at tt_1v20_27c and 16.7 mV over 20 at ff_1v08_70c, and the comparator's offset sigma is 1.49 mV over ten samples (`make cmp-offset`).
+
+Every row not met and every part not yet built is listed with its reason in `signoff/pending`, which CI prints. `doc/` holds the design notes, the design review table with the run that covers each finding, the design failures met on the way, and the records of the crossings and the calibration Monte Carlo with their commands.
 
 ## The drawn CSA
 
@@ -33,9 +54,16 @@ Every row not met and every part not yet built is listed with its reason in `sig
 
 `xschem/moolark_csa.tcl` draws the CSA with the kit's own device generators in Magic, 23,248 um². The mirror reference and its ten units sit in a common-centroid row with dummies, each beside its degeneration resistor. The pseudo-resistor sits beside its replica and the reset beside its gate hold. The pMOS input and cascode have their own n-well tied to VS, the reset its own n-well tied to the CSA output, and the input is guarded. `make layout` writes the GDS and `make layout-plot` redraws the picture above (`scripts/render_layout.py`). The drawn cell has its own configuration, `signoff/moolark_csa.toml`, which judges DRC, LVS and the extracted netlist, with the amplifier's loop bench on it:
 
-CSA_RESULTS
+| Check or row | Result |
+|---|---|
+| DRC (kit deck), LVS, extraction | pass |
+| pm_amplifier, at least 55 deg (0.5, 1 and 2 pF) | worst 98.9 deg at ss_1v08_0c with 0.5 pF, range 98.9 to 152.0 |
+| loop gain at 1 MHz | 1.74 dB at ff_1v32_70c with 2 pF, 15.5 dB at ss_1v08_0c with 0.5 pF |
+| planted layout fault (the pMOS input's gate on the cascode's gate track) | caught by LVS |
 
-`make rules` measures two of the kit's rules on the drawn GDS as the specification states them, with the project's own script (`moolark/rules.py`): the distance from every part of an N+ area outside a well to a substrate tie (LU.b, at most 20 um), and the space beside wide Metal1 to Metal5 and TopMetal2 lines. RULES_RESULT
+These come from `signoff run signoff/moolark_csa.toml` of 2026-12-25, whose last line was `SIGNOFF OPEN moolark_csa (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals`. The row is open only because the loop bench also holds the bias and the DAC, which are not drawn, so signoff counts it as met on the schematic; the pending list gives it a row that starts with `tool:`.
+
+`make rules` measures two of the kit's rules on the drawn GDS as the specification states them, with the project's own script (`moolark/rules.py`): the distance from every part of an N+ area outside a well to a substrate tie (LU.b, at most 20 um), and the space beside wide Metal1 to Metal5 and TopMetal2 lines. In `make rules` of 2026-12-25 the worst distance to a substrate tie is 11.79 um with no violation, and beside every wide line on Metal1 to Metal5 and TopMetal2 the space over a run that the rules cover is at least twice its limit (the script prints `none` for such a rule), so no space rule has a violation.
 
 ## Getting started
 
@@ -46,7 +74,7 @@ make all && signoff sim signoff/moolark.toml channel --corner tt_1v20_27c --samp
 make test
 ```
 
-CHANNEL_TIME
+One channel run takes about 4 minutes at tt_1v20_27c (228 s in the sign-off run of 2026-12-25, eight runs at a time on eight cores).
 
 | Target | What it does |
 |---|---|
