@@ -40,7 +40,7 @@ for BENCH in pseudo, csa_droop, shaper_loop, dac_step, cmp, stability, pulse, no
 
 ## Results
 
-All figures are from `make crossings SIGNOFF_JOBS=3` of 2026-12-25, on the extracted CSA with the other cells as schematics. signoff's status column reads "met on the schematic" in these runs, because the shaper, bias, DAC and comparator have no layout. The run took 4261 s and ended with `crossings missed or failed in: linearity channel`.
+All figures are from `make crossings SIGNOFF_JOBS=3` of 2026-12-25, on the extracted CSA with the other cells as schematics. signoff's status column reads "met on the schematic" in these runs, because the shaper, bias, DAC and comparator have no layout. The run took 4261 s and ended with `crossings missed or failed in: linearity channel`. The pulse, linearity and noise benches then stepped at 0.2 ns; they now step at 1 ns, which moved the 8 and 10 fC peaks at ff_1v32_70c by 0.2% in a check on a copy of the linearity deck, and the crossings were not rerun after that change.
 
 | Row | Limit | ss_1v32_0c | ff_1v08_70c | tt_1v20_27c_wcs | tt_1v20_27c_bcs | ss_1v08_0c_bcs | ff_1v32_70c_wcs |
 |---|---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ Two locked rows hold at typical only, because the specification gives them there
 
 ### The one miss
 
-INL at ff_1v32_70c_wcs is 1.10% of full scale against the specification's 1.0%. The 2 fC amplitude is also lowest there (26.1 mV in the channel, 21.6 mV with 2 pF in the pulse bench). The peaks of that run (`peaks.txt`) give a gain that rises with charge, from 12.6 mV/fC at 0.5 fC to 14.5 mV/fC at 10 fC, so the nonlinearity is an expansion, not clipping. The CSA output sits at 0.29 V there, the lowest of any corner, because it follows the input nMOS's VGS, and the nMOS cascode stack below it has the least room. As the output rises with a hit, the stack's output resistance and the loop gain rise with it. The wcs shaper capacitor adds load on the CSA output at the same corner. This crossing is not mended in this issue and stands in the pending list with its figure. At the sign-off corner ff_1v32_70c (bcs passives) the INL is INL_FF_SIGNOFF.
+INL at ff_1v32_70c_wcs is 1.10% of full scale against the specification's 1.0%. The 2 fC amplitude is also lowest there (26.1 mV in the channel, 21.6 mV with 2 pF in the pulse bench). The peaks of that run (`peaks.txt`) give a gain that rises with charge, from 12.6 mV/fC at 0.5 fC to 14.5 mV/fC at 10 fC, so the nonlinearity is an expansion, not clipping. The gain rises with charge at every corner, but by 1.7 to 2.7% at the other crossings against 8% at ff_1v08_70c and 15% here. Two readings fit, and no run has told them apart yet. The reset works in its linear region for small hits and saturates for large ones, and at the fast corners its time constant is shortest while the wcs passives lengthen the peaking time. The CSA output also sits lowest here (0.29 V, set by the input nMOS's VGS), so the nMOS cascode stack below it has the least room, and its output resistance rises as the output rises with a hit. This crossing is not mended in this issue and stands in the pending list with its figure. At the sign-off corner ff_1v32_70c (bcs passives) the INL is 0.69% in the sign-off run of 2026-12-25.
 
 ### Close to a limit
 
