@@ -73,7 +73,7 @@ Two locked rows hold at typical only, because the specification gives them there
 
 ### The one miss
 
-INL at ff_1v32_70c_wcs is 1.10% of full scale against the specification's 1.0%. The 2 fC amplitude is also lowest there (26.1 mV in the channel, 21.6 mV with 2 pF in the pulse bench). The peaks of that run (`peaks.txt`) give a gain that rises with charge, from 12.6 mV/fC at 0.5 fC to 14.5 mV/fC at 10 fC, so the nonlinearity is an expansion, not clipping. The gain rises with charge at every corner, but by 1.7 to 2.7% at the other crossings against 8% at ff_1v08_70c and 15% here. Two readings fit, and no run has told them apart yet. The reset works in its linear region for small hits and saturates for large ones, and at the fast corners its time constant is shortest while the wcs passives lengthen the peaking time. The CSA output also sits lowest here (0.29 V, set by the input nMOS's VGS), so the nMOS cascode stack below it has the least room, and its output resistance rises as the output rises with a hit. This crossing is not mended in this issue and stands in the pending list with its figure. At the sign-off corner ff_1v32_70c (bcs passives) the INL is 0.69% in the sign-off run of 2026-12-25.
+INL at ff_1v32_70c_wcs is 1.10% of full scale against the specification's 1.0%. The 2 fC amplitude is also lowest there (26.1 mV in the channel, 21.6 mV with 2 pF in the pulse bench). The peaks of that run (`peaks.txt`) give a gain that rises with charge, from 12.6 mV/fC at 0.5 fC to 14.5 mV/fC at 10 fC, so the nonlinearity is an expansion, not clipping. The gain rises with charge at every corner, but by 1.7 to 2.7% at the other crossings against 8% at ff_1v08_70c and 15% here. Two causes were candidates. The reset works in its linear region for small hits and saturates for large ones, and at the fast corners its time constant is shortest while the wcs passives lengthen the peaking time. The CSA output also sits lowest here (0.29 V, set by the input nMOS's VGS), so the nMOS cascode stack below it has the least room, and its output resistance and the loop gain rise as the output rises with a hit. To tell them apart we ran edited copies of this crossing's linearity deck (1 ns steps, with a bench current at the reset's hold node as in the reset_trade bench) on 2026-12-25. The INL was 1.02% with the hold current 10 nA lower, 1.10% as built (the same as with 0.2 ns steps) and 1.22% with it 20 nA higher. The reset is therefore part of the cause, but with the lower hold the gain still rises by 14% from 0.5 to 10 fC, so most of the expansion comes from the amplifier itself. This crossing is not mended in this issue and stands in the pending list with its figure. At the sign-off corner ff_1v32_70c (bcs passives) the INL is 0.69% in the sign-off run of 2026-12-25.
 
 ### Close to a limit
 

@@ -90,4 +90,4 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Linearity bench out of time at ff_1v32_70c.** Once the CSA was extracted, the linearity bench at ff_1v32_70c ran for more than 30 minutes and gave no value in the sign-off run, which then failed. Each transient took about 290 s there against about 70 s at 1 ns steps, on a copy of the same deck. Fix: the pulse, linearity and noise benches step at 1 ns instead of 0.2 ns, which moves the 8 and 10 fC peaks at ff_1v32_70c by 0.2%.
 
-**INL at the fast crossing with wcs passives.** `make crossings` gave an INL of 1.10% at ff_1v32_70c_wcs against the specification's 1.0%. The gain rises with charge there, from 12.6 mV/fC at 0.5 fC to 14.5 mV/fC at 10 fC, and by 8% at ff_1v08_70c, against 1.7 to 2.7% at the other crossings. Our first reading, which no run has checked yet, is that the reset works in its linear region for small hits and saturates for large ones, so its discharge during the peaking time takes a larger share of a small hit. Its time constant is shortest at the fast corners, where the hold current is largest, and the wcs passives lengthen the peaking time. The other candidate is the nMOS cascode stack under the CSA output, which has the least room where the output sits lowest. Fix: none yet. The case stands in the pending list with its figure, and a hold current that varies less over the corners is the first thing to try.
+**INL at the fast crossing with wcs passives.** `make crossings` gave an INL of 1.10% at ff_1v32_70c_wcs against the specification's 1.0%. The gain rises with charge there, from 12.6 mV/fC at 0.5 fC to 14.5 mV/fC at 10 fC, and by 8% at ff_1v08_70c, against 1.7 to 2.7% at the other crossings. Edited copies of that crossing's linearity deck, with the reset's hold current moved by a bench current, gave 1.02% with 10 nA less hold and 1.22% with 20 nA more. The reset's linear region takes a share, but most of the expansion stays with the lower hold, which points at the amplifier's own gain, lowest where its output and the nMOS cascode stack sit lowest. Fix: none yet. The case stands in the pending list with its figure.
