@@ -18,13 +18,13 @@ Figures below name the run that made them. "Schematic" means the CSA as drawn in
 
 ## Calibration
 
-EN is synchronised by two flip-flops. The logic then closes the calibration switches (the feedback reset, the pseudo-resistor bypass and the filter bypasses), waits one cycle for VS and the bias to settle, and tests the six code bits from the MSB on the falling clock edge, so the DAC has half a cycle to settle before the comparator decides on the rising edge. The switches open in a RELEASE state one cycle before DONE rises, so DONE comes ten cycles after EN and the charge that the switches leave has settled when the user sees DONE. The comparator clock is gated by CMP_EN and stops after the search, and the comparator's latch is cleared (CLR, from CMP_EN inverted) so that it holds a defined state and draws no current while idle.
+The calibration switches (the feedback reset, the pseudo-resistor bypass and the filter bypasses) are closed while EN is low. EN is synchronised by two flip-flops, and the logic then waits one cycle for VS and the bias to settle, and tests the six code bits from the MSB on the falling clock edge, so the DAC has half a cycle to settle before the comparator decides on the rising edge. The switches open in a RELEASE state one cycle before DONE rises, so DONE comes ten cycles after EN and the charge that the switches leave has settled when the user sees DONE. The comparator clock is gated by CMP_EN and stops after the search, and the comparator's latch is cleared (CLR, from CMP_EN inverted) so that it holds a defined state and draws no current while idle.
 
 The DAC string hangs from VDD through a pMOS diode (1u/0.13u at 10 uA) that has the same current density as the 4u/0.13u input pMOS at 40 uA and sits in its own well tied to its source. The tap voltage therefore follows the input pMOS's VSG, and the code only has to cover the difference between the two, plus mismatch. The string is 64 units of 250 Ohm, a 2.5 mV step. The target is a current from the bias into a 90 kOhm resistor hanging from VDD.
 
 ## Noise and the place of the pMOS
 
-The pMOS adds transconductance only above gm_p/(2 pi C_dec). With C_dec at 5 pF that is around 10 MHz, so in the shaper's band the amplifier is an nMOS-input stage whose load adds noise. The noise breakdown bench measures both, in `signoff sim signoff/moolark.toml noise_breakdown --schematic --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0` of 2026-12-25 (schematic CSA, 1 pF sensor). At 1 MHz the pMOS gives 10.7% of the input transconductance at tt_1v20_27c (69 uS against 580 uS of the nMOS), 10.0% at ss_1v08_0c and 14.3% at ff_1v32_70c. The table gives the output noise power by mechanism from the same run.
+The pMOS adds transconductance only above gm_p/(2 pi C_dec). With C_dec at 5 pF the design review (Review of the first landing, R6) puts that near 12 MHz, so in the shaper's band the amplifier is an nMOS-input stage whose load adds noise. The noise breakdown bench measures both, in `signoff sim signoff/moolark.toml noise_breakdown --schematic --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0` of 2026-12-25 (schematic CSA, 1 pF sensor). At 1 MHz the pMOS gives 10.7% of the input transconductance at tt_1v20_27c (69 uS against 580 uS of the nMOS), 10.0% at ss_1v08_0c and 14.3% at ff_1v32_70c. The table gives the output noise power by mechanism from the same run.
 
 | Share of output noise power, % | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|
