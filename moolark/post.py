@@ -7,10 +7,11 @@ from pathlib import Path
 from moolark import measure
 
 USAGE = """\
-usage: python3 -m moolark.post noise|pulse|linearity [--share NAME=INSTANCE,...]... [--rest NAME]
+usage: python3 -m moolark.post noise|pulse|linearity|leakage [--share NAME=INSTANCE,...]... [--rest NAME]
 
 Reads the files below from $SIGNOFF_DIR and prints `name = value` lines:
-  noise      enc_e      from noise.txt, pulse.txt and pulse_info.txt
+  noise      enc_e and gain_mv_per_fc   from noise.txt, pulse.txt and
+             pulse_info.txt
              NAME_share_pct for each --share: the share of the output noise
              power from those instances and all inside them, read from
              noise_devices.txt (for example --share bias=xa.xbias)
@@ -20,6 +21,9 @@ Reads the files below from $SIGNOFF_DIR and prints `name = value` lines:
              tpeak_2p_ns and peak_2p_mv from pulse_2p.txt, the same charge
              into a 2 pF sensor
   linearity  inl_pct    from peaks.txt, full scale 10 fC
+  leakage    leakage_limit_na   from leakage.txt: the leakage at which the
+             reading first leaves 1% of its value at 100 pA, interpolated
+             between the two sweep points around it
 
 The deck writes them with ngspice wrdata, without `set wr_vecnames`:
   noise.txt       setplot noise1
@@ -41,9 +45,15 @@ The deck writes them with ngspice wrdata, without `set wr_vecnames`:
                   wrdata peaks.txt peak
                   (the first vector made in a new plot is its scale, so the
                   rows are charge in C and peak in V)
+  leakage.txt     setplot new
+                  let leakage = ...            (sensor leakage in A, rising)
+                  let reading = ...            (2 fC amplitude in V)
+                  wrdata leakage.txt reading
 """
 
 FULL_SCALE_CHARGE = 10e-15
+REFERENCE_LEAKAGE = 100e-12
+LEAKAGE_TOLERANCE = 0.01
 
 
 def _pulse(folder):
@@ -55,7 +65,8 @@ def _pulse(folder):
 def noise(folder, shares, rest=None):
     freq, density = measure.read_trace(folder / "noise.txt")
     time, out, charge, t_start = _pulse(folder)
-    figures = {"enc_e": measure.enc_electrons(freq, density, charge, time, out, t_start)}
+    figures = {"enc_e": measure.enc_electrons(freq, density, charge, time, out, t_start),
+               "gain_mv_per_fc": measure.gain_mv_per_fc(time, out, charge, t_start)}
     if shares or rest:
         total, devices = measure.read_noise_listing(folder / "noise_devices.txt")
         for name, instances in shares.items():
@@ -81,7 +92,13 @@ def linearity(folder, shares, rest=None):
     return {"inl_pct": measure.inl_percent(charges, peaks, FULL_SCALE_CHARGE)}
 
 
-KINDS = {"noise": noise, "pulse": pulse, "linearity": linearity}
+def leakage(folder, shares, rest=None):
+    leakages, readings = measure.read_trace(folder / "leakage.txt")
+    limit = measure.leakage_limit(leakages, readings, REFERENCE_LEAKAGE, LEAKAGE_TOLERANCE)
+    return {"leakage_limit_na": limit * 1e9}
+
+
+KINDS = {"noise": noise, "pulse": pulse, "linearity": linearity, "leakage": leakage}
 
 
 def main(argv=None):

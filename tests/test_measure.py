@@ -267,6 +267,7 @@ def test_cli_noise(tmp_path):
     assert result.returncode == 0, result.stderr
     expected = 50e-9 * 2e3 / (0.04 / 2e-15) / measure.ELECTRON_CHARGE
     assert figures["enc_e"] == pytest.approx(expected, rel=1e-3)
+    assert figures["gain_mv_per_fc"] == pytest.approx(20, rel=1e-3)
 
 
 def test_cli_linearity(tmp_path):
@@ -330,12 +331,77 @@ def test_formats_written_by_ngspice(tmp_path):
     rms = math.sqrt(1.5 * kt / 1e-12)
     expected = rms / (2.002e-3 / math.e / 2.002e-15) / measure.ELECTRON_CHARGE
     assert figures["enc_e"] == pytest.approx(expected, rel=1e-2)
+    assert figures["gain_mv_per_fc"] == pytest.approx(1 / math.e, rel=3e-3)
 
     # 20 charges 0.5 fC apart with 1e-4 V/fC^2 of bow: the ends sit 57 h^2 = 14.25 fC^2
     # off the line, and the line meets 10 fC at 0.2 V plus 33.25 h^2 = 8.3125 fC^2 of bow
     result, figures = run_post("linearity", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["inl_pct"] == pytest.approx(100 * 14.25e-4 / (0.2 + 8.3125e-4), rel=1e-4)
+
+    result, figures = run_post("leakage", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["leakage_limit_na"] == pytest.approx(LEAKAGE_CROSSING_NA, rel=1e-6)
+
+
+# leakage tolerance
+
+# 0.3125% off at 0.2 nA and 1.5625% at 0.5 nA, so the reading leaves 1% at 0.2 + 0.55 * 0.3 nA
+LEAKAGE_SWEEP = np.array([0.1, 0.2, 0.5, 1, 2]) * 1e-9
+LEAKAGE_READINGS = np.array([32, 31.9, 31.5, 20, 5]) * 1e-3
+LEAKAGE_CROSSING_NA = 0.365
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_leakage_limit_interpolates(sign):
+    readings = 32e-3 + sign * (LEAKAGE_READINGS - 32e-3)
+    limit = measure.leakage_limit(LEAKAGE_SWEEP, readings, 100e-12)
+    assert limit * 1e9 == pytest.approx(LEAKAGE_CROSSING_NA, rel=1e-9)
+
+
+def test_leakage_limit_takes_the_first_exit():
+    # out at 0.5 nA and back in at 1 nA: the limit stays below 0.5 nA
+    readings = np.array([32, 31.9, 31.5, 31.9, 5]) * 1e-3
+    assert measure.leakage_limit(LEAKAGE_SWEEP, readings, 100e-12) * 1e9 == pytest.approx(0.365)
+    readings = np.array([32, 31.9, 31.9, 31.5, 5]) * 1e-3
+    assert measure.leakage_limit(LEAKAGE_SWEEP, readings, 100e-12) * 1e9 == pytest.approx(0.5 + 0.55 * 0.5)
+
+
+def test_leakage_limit_is_relative_to_the_reference():
+    # points below the reference do not count, and the reference need not be first
+    leakages = np.array([0.05, 0.1, 0.2, 0.5]) * 1e-9
+    readings = np.array([10, 32, 31.9, 31.5]) * 1e-3
+    assert measure.leakage_limit(leakages, readings, 100e-12) * 1e9 == pytest.approx(0.365)
+
+
+@pytest.mark.parametrize("leakages, readings, message", [
+    ([0.1e-9, 0.2e-9, 0.5e-9], [32e-3, 31.9e-3, 31.8e-3], "within"),
+    ([0.2e-9, 0.5e-9, 1e-9], [32e-3, 31e-3, 20e-3], "reference"),
+    ([0.1e-9, 0.5e-9, 0.2e-9], [32e-3, 20e-3, 31e-3], "rise"),
+    ([0.1e-9, 0.2e-9, 0.5e-9], [0, 1e-3, 2e-3], "zero"),
+    ([0.1e-9, 0.2e-9], [32e-3, math.nan], "finite"),
+    ([0.1e-9], [32e-3], "two points"),
+])
+def test_leakage_limit_rejects_bad_sweeps(leakages, readings, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.leakage_limit(leakages, readings, 100e-12)
+
+
+def test_cli_leakage(tmp_path):
+    write_wrdata(tmp_path / "leakage.txt", LEAKAGE_SWEEP, LEAKAGE_READINGS)
+    result, figures = run_post("leakage", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["leakage_limit_na"] == pytest.approx(LEAKAGE_CROSSING_NA, rel=1e-6)
+
+
+@pytest.mark.parametrize("case", [None, "measure_ragged.txt", "measure_nan.txt"])
+def test_cli_leakage_bad_file_fails(tmp_path, case):
+    if case:
+        shutil.copy(CASES / case, tmp_path / "leakage.txt")
+    result, figures = run_post("leakage", tmp_path)
+    assert result.returncode != 0
+    assert "leakage.txt" in result.stderr
+    assert not figures
 
 
 # per-device noise listing

@@ -28,6 +28,22 @@ let qf = charge*1e15
 let peak = 0.02*qf + 1e-4*(qf - 5.25)*(qf - 5.25)
 wrdata peaks.txt peak
 
+* 2 fC readings against sensor leakage: 0.3125% off at 0.2 nA and 1.5625% at 0.5 nA
+setplot new
+let leakage = vector(5)
+let leakage[0] = 0.1n
+let leakage[1] = 0.2n
+let leakage[2] = 0.5n
+let leakage[3] = 1n
+let leakage[4] = 2n
+let reading = vector(5)
+let reading[0] = 32m
+let reading[1] = 31.9m
+let reading[2] = 31.5m
+let reading[3] = 20m
+let reading[4] = 5m
+wrdata leakage.txt reading
+
 * the same charge into 2 pF: poles at 200 ns and 100 ns, so out peaks ln(2) 200 ns after the charge,
 * at 2.002 fC / 2 pF * 2 * (1/2 - 1/4)
 alter C1 2p
