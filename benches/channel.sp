@@ -135,5 +135,9 @@ while index < length(times)
 end
 let ready_us = (t_last_out - t_done) * 1e6
 echo "ready_us = $&ready_us"
+
+* calibration traces for the plots
+let trim_trace = (v(trim0) gt half) + 2*(v(trim1) gt half) + 4*(v(trim2) gt half) + 8*(v(trim3) gt half) + 16*(v(trim4) gt half) + 32*(v(trim5) gt half)
+wrdata calibration.txt v(xchannel.xanalog.vs) v(xchannel.xanalog.vtarget) trim_trace v(done) v(en)
 .endc
 .end

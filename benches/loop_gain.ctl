@@ -20,6 +20,7 @@ let forward = 1 + z_out / z_in - 1 / {$run_v}.vr_v
 let loop_gain = -forward * z_in / (z_in + z_out)
 let loop_db = db(loop_gain)
 let loop_phase = 180 / pi * cph(loop_gain)
+wrdata loop_{$probe_node}.txt loop_db loop_phase
 meas ac ugf when loop_db=0 fall=1
 meas ac phase_at_ugf find loop_phase at=ugf
 meas ac gain_1k find loop_db at=1k
