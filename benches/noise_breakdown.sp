@@ -22,7 +22,13 @@ source benches/trim_search.ctl
 op
 let reset_current_pa = abs(@n.xa.xcsa.xmrst.nsg13_lv_pmos[ids]) * 1e12
 let shot_dc_pa = abs(v(in) - v(xshot.shot)) / 517e6 * 1e12
+* the reset carries the sensor leakage and the input nMOS gate current
+let input_gate_pa = abs(@n.xa.xcsa.xmn.nsg13_lv_nmos[ige]) * 1e12
+let reset_expected_pa = 100 + input_gate_pa
+let reset_balance_pct = (reset_current_pa - reset_expected_pa) / reset_expected_pa * 100
 echo "reset_current_pa = $&reset_current_pa"
+echo "input_gate_pa = $&input_gate_pa"
+echo "reset_balance_pct = $&reset_balance_pct"
 echo "shot_resistor_dc_pa = $&shot_dc_pa"
 
 * transconductance at 1 MHz with the CSA output held at AC ground: a run driven at the input and one
