@@ -2,7 +2,7 @@
 #   make            netlists of the leaf cells and the d_cosim library
 #   make test       pytest on the measurement package
 #   make rules      the project's own LU.b and wide-metal measurement on the drawn CSA
-#   make plots      the datasheet's plots in doc/plots, from signoff sim runs in build/plots
+#   make plots      the datasheet's plots in doc/plots (make studies: its study runs)
 #   make signoff    the whole sign-off run of both configurations
 
 PDK_ROOT ?= /opt/pdk

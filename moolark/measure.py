@@ -224,33 +224,33 @@ def inl_percent(charges, peaks, full_scale_charge=10e-15):
     return 100 * worst / abs(full_scale)
 
 
-# leakage
+# sweep limits (leakage, hit rate)
 
-def leakage_limit(leakages, readings, reference, tolerance=0.01):
-    """Leakage at which the reading first moves more than `tolerance` from its value at `reference`.
+def sweep_limit(swept, readings, reference, tolerance=0.01):
+    """Swept value at which the reading first moves more than `tolerance` from its value at `reference`.
 
-    The sweep must rise and include the reference leakage. The crossing is
+    The sweep must rise and include the reference point. The crossing is
     interpolated linearly between the last point within tolerance and the
     first outside it; a sweep that never leaves the tolerance has no limit.
     """
-    leakages, readings = _pair(leakages, readings, 2, "leakages and readings differ in length",
-                               "a leakage sweep needs at least two points", "leakage sweep holds a value that is not finite")
-    if np.any(np.diff(leakages) <= 0):
-        raise MeasureError("leakage does not rise")
-    matches = np.flatnonzero(np.isclose(leakages, reference, rtol=1e-6, atol=0))
+    swept, readings = _pair(swept, readings, 2, "sweep and readings differ in length",
+                            "a sweep needs at least two points", "sweep holds a value that is not finite")
+    if np.any(np.diff(swept) <= 0):
+        raise MeasureError("the swept value does not rise")
+    matches = np.flatnonzero(np.isclose(swept, reference, rtol=1e-6, atol=0))
     if matches.size == 0:
-        raise MeasureError(f"no sweep point at the reference leakage {reference:g} A")
+        raise MeasureError(f"no sweep point at the reference {reference:g}")
     first = int(matches[0])
     if readings[first] == 0:
-        raise MeasureError("the reading at the reference leakage is zero")
+        raise MeasureError("the reading at the reference is zero")
 
     error = np.abs(readings / readings[first] - 1)
     outside = np.flatnonzero(error[first + 1:] > tolerance)
     if outside.size == 0:
-        raise MeasureError(f"every reading up to {leakages[-1]:g} A lies within {100 * tolerance:g}%")
+        raise MeasureError(f"every reading up to {swept[-1]:g} lies within {100 * tolerance:g}%")
     k = first + 1 + int(outside[0])
     fraction = (tolerance - error[k - 1]) / (error[k] - error[k - 1])
-    return float(leakages[k - 1] + fraction * (leakages[k] - leakages[k - 1]))
+    return float(swept[k - 1] + fraction * (swept[k] - swept[k - 1]))
 
 
 # per-device noise listing

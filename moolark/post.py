@@ -7,7 +7,7 @@ from pathlib import Path
 from moolark import measure
 
 USAGE = """\
-usage: python3 -m moolark.post noise|pulse|linearity|leakage [--share NAME=INSTANCE,...]... [--rest NAME]
+usage: python3 -m moolark.post noise|pulse|linearity|leakage|pileup [--share NAME=INSTANCE,...]... [--rest NAME]
 
 Reads the files below from $SIGNOFF_DIR and prints `name = value` lines:
   noise      enc_e and gain_mv_per_fc   from noise.txt, pulse.txt and
@@ -24,6 +24,8 @@ Reads the files below from $SIGNOFF_DIR and prints `name = value` lines:
   leakage    leakage_limit_na   from leakage.txt: the leakage at which the
              reading first leaves 1% of its value at 100 pA, interpolated
              between the two sweep points around it
+  pileup     pileup_rate_khz    from pileup.txt: the hit rate at which the
+             reading first leaves 1% of its value for a lone hit (rate 0)
 
 The deck writes them with ngspice wrdata, without `set wr_vecnames`:
   noise.txt       setplot noise1
@@ -49,11 +51,16 @@ The deck writes them with ngspice wrdata, without `set wr_vecnames`:
                   let leakage = ...            (sensor leakage in A, rising)
                   let reading = ...            (2 fC amplitude in V)
                   wrdata leakage.txt reading
+  pileup.txt      setplot new
+                  let rate = ...               (hit rate in Hz, rising from 0)
+                  let reading = ...            (2 fC amplitude in V)
+                  wrdata pileup.txt reading
 """
 
 FULL_SCALE_CHARGE = 10e-15
 REFERENCE_LEAKAGE = 100e-12
 LEAKAGE_TOLERANCE = 0.01
+PILEUP_TOLERANCE = 0.01
 
 
 def _pulse(folder):
@@ -94,11 +101,17 @@ def linearity(folder, shares, rest=None):
 
 def leakage(folder, shares, rest=None):
     leakages, readings = measure.read_trace(folder / "leakage.txt")
-    limit = measure.leakage_limit(leakages, readings, REFERENCE_LEAKAGE, LEAKAGE_TOLERANCE)
+    limit = measure.sweep_limit(leakages, readings, REFERENCE_LEAKAGE, LEAKAGE_TOLERANCE)
     return {"leakage_limit_na": limit * 1e9}
 
 
-KINDS = {"noise": noise, "pulse": pulse, "linearity": linearity, "leakage": leakage}
+def pileup(folder, shares, rest=None):
+    rates, readings = measure.read_trace(folder / "pileup.txt")
+    limit = measure.sweep_limit(rates, readings, 0, PILEUP_TOLERANCE)
+    return {"pileup_rate_khz": limit * 1e-3}
+
+
+KINDS = {"noise": noise, "pulse": pulse, "linearity": linearity, "leakage": leakage, "pileup": pileup}
 
 
 def main(argv=None):

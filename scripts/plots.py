@@ -123,7 +123,8 @@ def loop_gain(runs, output):
     fig, (gain, phase) = figure("Loop gain of the CSA (solid, 1 pF) and the shaper (dashed)",
                                 run_label(runs, "stability", corner_list()), rows=2)
     for corner in CORNERS:
-        folder = run_folder(runs, "stability", corner)
+        # the amplifier's loop row runs at three sensors, and each gets its own folder
+        folder = run_folder(runs, "stability", f"{corner}_cdet_1p")
         for probe, style in (("csa_r", "-"), ("shaper_r", "--")):
             freq, (db, degrees) = measure.read_wrdata(folder / f"loop_{probe}.txt", 2)
             label = corner if probe == "csa_r" else None
@@ -141,16 +142,18 @@ def loop_gain(runs, output):
 
 def calibration(runs, output):
     corner = "tt_1v20_27c"
-    fig, (shared, code, flags) = figure("Calibration at enable, tt_1v20_27c", run_label(runs, "channel", corner),
+    fig, (shared, code, flags) = figure(f"Calibration at enable, {corner}", run_label(runs, "channel", corner_list()),
                                         rows=3)
     folder = run_folder(runs, "channel", corner)
     time, (vs, target, trim, done, enable) = measure.read_wrdata(folder / "calibration.txt", 5)
     shown = time <= 16e-6
     time_us = time[shown] * 1e6
-    shared.plot(time_us, vs[shown], color="tab:blue", label="VS")
-    shared.plot(time_us, target[shown], color="tab:orange", label="target")
-    shared.set_ylabel("V")
-    shared.legend(fontsize=7)
+
+    # VS starts a volt below its target while the bias comes up, so the axis is held to the search's range
+    shared.plot(time_us, (vs[shown] - target[shown]) * 1e3, color="tab:blue")
+    shared.axhline(0, color="0.4", linewidth=0.8)
+    shared.set_ylim(-40, 40)
+    shared.set_ylabel("VS - target (mV)", fontsize=8)
     code.step(time_us, trim[shown], where="post", color="tab:purple")
     code.set_ylabel("TRIM")
     code.set_ylim(-2, 66)

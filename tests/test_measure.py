@@ -355,23 +355,23 @@ LEAKAGE_CROSSING_NA = 0.365
 @pytest.mark.parametrize("sign", [1, -1])
 def test_leakage_limit_interpolates(sign):
     readings = 32e-3 + sign * (LEAKAGE_READINGS - 32e-3)
-    limit = measure.leakage_limit(LEAKAGE_SWEEP, readings, 100e-12)
+    limit = measure.sweep_limit(LEAKAGE_SWEEP, readings, 100e-12)
     assert limit * 1e9 == pytest.approx(LEAKAGE_CROSSING_NA, rel=1e-9)
 
 
 def test_leakage_limit_takes_the_first_exit():
     # out at 0.5 nA and back in at 1 nA: the limit stays below 0.5 nA
     readings = np.array([32, 31.9, 31.5, 31.9, 5]) * 1e-3
-    assert measure.leakage_limit(LEAKAGE_SWEEP, readings, 100e-12) * 1e9 == pytest.approx(0.365)
+    assert measure.sweep_limit(LEAKAGE_SWEEP, readings, 100e-12) * 1e9 == pytest.approx(0.365)
     readings = np.array([32, 31.9, 31.9, 31.5, 5]) * 1e-3
-    assert measure.leakage_limit(LEAKAGE_SWEEP, readings, 100e-12) * 1e9 == pytest.approx(0.5 + 0.55 * 0.5)
+    assert measure.sweep_limit(LEAKAGE_SWEEP, readings, 100e-12) * 1e9 == pytest.approx(0.5 + 0.55 * 0.5)
 
 
 def test_leakage_limit_is_relative_to_the_reference():
     # points below the reference do not count, and the reference need not be first
     leakages = np.array([0.05, 0.1, 0.2, 0.5]) * 1e-9
     readings = np.array([10, 32, 31.9, 31.5]) * 1e-3
-    assert measure.leakage_limit(leakages, readings, 100e-12) * 1e9 == pytest.approx(0.365)
+    assert measure.sweep_limit(leakages, readings, 100e-12) * 1e9 == pytest.approx(0.365)
 
 
 @pytest.mark.parametrize("leakages, readings, message", [
@@ -384,7 +384,7 @@ def test_leakage_limit_is_relative_to_the_reference():
 ])
 def test_leakage_limit_rejects_bad_sweeps(leakages, readings, message):
     with pytest.raises(MeasureError, match=message):
-        measure.leakage_limit(leakages, readings, 100e-12)
+        measure.sweep_limit(leakages, readings, 100e-12)
 
 
 def test_cli_leakage(tmp_path):
@@ -401,6 +401,39 @@ def test_cli_leakage_bad_file_fails(tmp_path, case):
     result, figures = run_post("leakage", tmp_path)
     assert result.returncode != 0
     assert "leakage.txt" in result.stderr
+    assert not figures
+
+
+# pile-up against hit rate
+
+# a lone hit reads 30 mV; 0.5% low at 20 kHz and 3% at 100 kHz, so the 1% crossing is at 20 + 0.2 * 80 kHz
+PILEUP_RATES = np.array([0, 20e3, 100e3, 500e3])
+PILEUP_READINGS = np.array([30, 29.85, 29.1, 20]) * 1e-3
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_cli_pileup(tmp_path, sign):
+    write_wrdata(tmp_path / "pileup.txt", PILEUP_RATES, 30e-3 + sign * (PILEUP_READINGS - 30e-3))
+    result, figures = run_post("pileup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["pileup_rate_khz"] == pytest.approx(36, rel=1e-6)
+
+
+def test_cli_pileup_needs_a_lone_hit(tmp_path):
+    write_wrdata(tmp_path / "pileup.txt", PILEUP_RATES[1:], PILEUP_READINGS[1:])
+    result, figures = run_post("pileup", tmp_path)
+    assert result.returncode == 1
+    assert "reference" in result.stderr
+    assert not figures
+
+
+@pytest.mark.parametrize("case", [None, "measure_ragged.txt", "measure_nan.txt"])
+def test_cli_pileup_bad_file_fails(tmp_path, case):
+    if case:
+        shutil.copy(CASES / case, tmp_path / "pileup.txt")
+    result, figures = run_post("pileup", tmp_path)
+    assert result.returncode != 0
+    assert "pileup.txt" in result.stderr
     assert not figures
 
 
