@@ -1,12 +1,13 @@
 # Datasheet plots and studies from signoff sim runs in build/plots and build/studies, outside CI
 #   make plots      the plots in doc/plots; the PNGs are committed, so CI need not draw them
-#   make studies    baseline return, pile-up, leakage tolerance, power of each block, and ENC against the sensor
+#   make studies    baseline return, pile-up, leakage tolerance, power of each block, the pseudo-resistor, and ENC
+#                   against the sensor
 
 PLOT_RUNS := $(BUILD)/plots
 PLOT_BENCHES := pulse linearity noise stability channel
 SHEET_CORNERS := tt_1v20_27c,ss_1v08_0c,ff_1v32_70c
 STUDY_RUNS := $(BUILD)/studies
-STUDY_BENCHES := baseline_return pileup leakage power
+STUDY_BENCHES := baseline_return pileup leakage power pseudo
 SIGNOFF_JOBS ?= 2
 
 # signoff sim also exits 1 when a row misses at some corner, and the plots still want that run. Its log is

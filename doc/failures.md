@@ -91,3 +91,13 @@ Each entry is a failure met while the channel was built, with its cause and the 
 **Linearity bench out of time at ff_1v32_70c.** Once the CSA was extracted, the linearity bench at ff_1v32_70c ran for more than 30 minutes and gave no value in the sign-off run, which then failed. Each transient took about 290 s there against about 70 s at 1 ns steps, on a copy of the same deck. Fix: the pulse, linearity and noise benches step at 1 ns instead of 0.2 ns, which moves the 8 and 10 fC peaks at ff_1v32_70c by 0.2%.
 
 **INL at the fast crossing with wcs passives.** `make crossings` gave an INL of 1.10% at ff_1v32_70c_wcs against the specification's 1.0%. The gain rises with charge there, from 12.6 mV/fC at 0.5 fC to 14.5 mV/fC at 10 fC, and by 8% at ff_1v08_70c, against 1.7 to 2.7% at the other crossings. Edited copies of that crossing's linearity deck, with the reset's hold current moved by a bench current, gave 1.02% with 10 nA less hold and 1.22% with 20 nA more. The reset's linear region takes a share, but most of the expansion stays with the lower hold, which points at the amplifier's own gain, lowest where its output and the nMOS cascode stack sit lowest. Fix: none yet. The case stands in the pending list with its figure.
+
+## Datasheet studies
+
+These notes come from the study and plot runs of 2026-12-25 (`make studies` and `make plots`, extracted CSA), made after the bias cell's cascode reference resistor Rcn went from 60 to 40 kOhm.
+
+**Gain lost with the 40 kOhm cascode reference.** With Rcn at 40 kOhm the 2 fC peak of the pulse bench fell from 31.9 to 29.6 mV at tt_1v20_27c and from 30.1 to 28.6 mV at ff_1v32_70c, and the ENC rose from 159.7 to 171.1 e- at tt_1v20_27c and from 187.8 to 203.6 e- at ff_1v32_70c, above the specification's 200 e-. The channel's 2 fC peak at typical is 29.7 mV, below the 30 mV of the typical function row. At ff_1v32_70c the channel is ready 9.5 us after DONE instead of 1.29 us. The 60 kOhm figures come from the same benches on a copy of the bias netlist with Rcn at 60 kOhm, which match the sign-off run made before the change. Fix: none yet; the rows stand in the pending list.
+
+**Pile-up bench lost its times.** The first pile-up deck computed the measurement window of each hit train from the period after the transient had run. Vectors made by `let` belong to the plot that is current, so the period, made in the plot before the transient, was not visible in the new one and every measure failed. Fix: the times are computed before `tran` and carried in `set` variables.
+
+**make plots stopped at a missed row.** `signoff sim` exits 1 when a row misses at any corner, so the first `make plots` stopped after the noise bench, whose ENC misses at ff_1v32_70c, and drew nothing. Fix: the plot and study rules keep a run that has written its figures and print the end of its log, and a run that wrote nothing still fails, as does a plot whose files are missing.

@@ -1,0 +1,182 @@
+# Moolark channel datasheet
+
+Moolark is one readout channel for a hybrid-pixel X-ray chip on IHP SG13G2: a charge-sensitive amplifier (CSA) with a 50 fF feedback capacitor, followed by a CR-RC shaper that peaks about 200 ns after a hit. It runs from one 1.2 V supply on sg13_lv devices and is built for a 1 pF sensor that collects electrons, with 100 pA of leakage. At enable the channel trims its own amplifier. A 6-bit successive-approximation search sets the DC level of the CSA's pMOS input so that the shared source node VS of the two inputs sits at its target, and the channel then raises DONE and accepts charge. OUT is a negative-going pulse of about 15 mV/fC from a baseline near 0.55 V.
+
+The CSA core is drawn (23,248 um²) and every figure below that comes from a simulation of the channel uses its extracted layout. The shaper, bias, trim DAC and comparator are schematics, and the calibration logic (rtl/moolark_cal.sv) runs inside ngspice through d_cosim and Verilator. Each figure names its run, and the runs are listed with their commands at the end of this page.
+
+![moolark_csa layout](moolark_csa_layout.png)
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| IN | analog in | sensor electrode; collected electrons make the CSA output rise |
+| IREF | analog in | 2 uA reference current, sunk by the channel |
+| CLK | digital in | 1 MHz calibration clock |
+| EN | digital in | high runs the channel; low powers the bias down, closes the calibration switches and resets the logic |
+| OUT | analog out | shaper output, a negative-going pulse from its baseline |
+| DONE | digital out | calibration finished; high until EN falls |
+| TRIM[5:0] | digital out | trim code found, for test |
+
+## Operating conditions
+
+Every figure in this datasheet was taken with the bench conditions below, which are those of the specification.
+
+| Condition | Value |
+|---|---|
+| supply VDD | 1.08 to 1.32 V |
+| temperature | 0 to 70 C |
+| sensor | 1 pF with 100 pA of leakage (0.5 and 2 pF in the loop and ENC figures) |
+| reference current | 2 uA with 10 MOhm of source resistance |
+| CLK, EN | 0 to VDD, 2 ns edges through 1 kOhm |
+| OUT load | 0.5 pF |
+| input charge | 0.5 to 10 fC (full scale 10 fC), delivered in 4.5 ns |
+
+The three corners are tt_1v20_27c (typical, 1.2 V, 27 C), ss_1v08_0c (slow MOS and wcs passives, 1.08 V, 0 C) and ff_1v32_70c (fast MOS and bcs passives, 1.32 V, 70 C).
+
+## Calibration
+
+While EN is low the calibration switches are closed: the feedback capacitor is reset, the pseudo-resistor that biases the pMOS gate is bypassed, and the filters on the bias lines are shorted. When EN rises the bias starts, and the logic brings EN in through two flip-flops on the rising edge of CLK. After one settling cycle the code bits are tested from the MSB down, starting from mid-scale (100000). The comparator decides on each rising edge of CLK, and the logic keeps the bit under test if VS is still above its target and moves to the next bit on the falling edge. After the sixth bit the switches open and the comparator clock stops (RELEASE), and one cycle later DONE rises. The comparator's latch is cleared while its clock is stopped, so it draws no current.
+
+DONE rises on the tenth falling edge of CLK after EN, so calibration takes 10 cycles (the specification allows 12), or 9.5 to 10.5 us at 1 MHz depending on where EN falls in the cycle. EN falling clears the logic, so every enable starts a new search. A hit that arrives before DONE is lost in the reset.
+
+```
+CLK rise    1     2     3     4     5     6     7     8     9     10    11
+CLK       __/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\___
+EN        _/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+cal       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________
+CMP_EN    _________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________
+cmp_clk   ____________________/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\_______________
+code       100000          |b5   |b4   |b3   |b2   |b1   |b0   |final
+DONE      ___________________________________________________________/‾‾‾‾‾‾‾‾‾
+```
+
+`cal`, `CMP_EN` and `cmp_clk` are internal (`cmp_clk` is CLK AND CMP_EN). The plot below shows a calibration at tt_1v20_27c from the channel bench: VS against its target, the code on TRIM[5:0], and EN and DONE.
+
+![calibration](plots/calibration.png)
+
+### Ready after DONE
+
+When the switches open, VREF has settled (its filter is bypassed while `cal` is high), but the CSA output still moves from the level that the reset switch held to its own rest level, and the shaper's baseline follows it. The channel bench measures the time from DONE until OUT stays within 1% of a 2 fC peak, and the baseline error 1 and 5 us after DONE, against the settled baseline just before a hit at 30 us. A hit that arrives earlier than the ready time reads with that error.
+
+| Corner | Ready after DONE | Baseline error at DONE + 1 us, % of the 2 fC peak | At DONE + 5 us, % |
+|---|---|---|---|
+| tt_1v20_27c | 0.28 us | 0.62 | -0.17 |
+| ss_1v08_0c | 0.38 us | -0.63 | -0.16 |
+| ff_1v32_70c | 9.50 us | 4.30 | -2.72 |
+
+These come from the channel bench of run P. At ff_1v32_70c the channel is ready only 9.5 us after DONE. In the sign-off run SO, with Rcn at 60 kOhm, it was ready 1.29 us after DONE at ff_1v32_70c, 0.50 us at ss_1v08_0c and at DONE at tt_1v20_27c. @@AB
+
+## Electrical characteristics
+
+The table holds the specification's rows. Minimum and maximum are over the three corners, and typical is tt_1v20_27c. The figures of run P were taken with the bias as it now stands. The two rows that run P does not cover come from the last sign-off run (SO), made before the bias cell's cascode reference resistor Rcn went from 60 to 40 kOhm, and will change with the next sign-off run. Every figure comes from a simulation with the CSA as its extracted layout and the shaper, bias, DAC and comparator as schematics.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Specification | Run |
+|---|---|---|---|---|---|---|---|
+| ENC | 1 pF, 100 pA, .noise | 150.4 | 171.1 | 203.6 | e- rms | at most 200 (stretch 120); missed at ff_1v32_70c | P, noise |
+| peaking time | 2 fC | 162.4 | 190.8 | 224.5 | ns | 150 to 260 | P, pulse |
+| 2 fC peak at OUT | pulse bench, trim by .op search | 28.6 | 29.6 | 29.6 | mV | | P, pulse |
+| INL | 0.5 to 10 fC, of full scale | 0.18 | 0.33 | 0.60 | % | at most 1.0 | P, linearity |
+| amplifier phase margin | 0.5, 1 and 2 pF | 100.6 | 117.2 | 154.9 | deg | at least 55 | P, stability |
+| shaper phase margin | | 101.6 | 101.6 | 102.0 | deg | at least 55 | P, stability |
+| shared node to target | after calibration, settled | 1.1 | 4.9 | 11.7 | mV | at most 25 (stretch 10); stretch missed at ff_1v32_70c | P, channel |
+| shared node to target, mismatch | 10 samples at tt_1v20_27c | 3.0 | | 9.1 | mV | at most 25 | SO, channel |
+| calibration time | EN to DONE | 10 | 10 | 10 | cycles | at most 12 | P, channel |
+| comparator clock edges after DONE | | 0 | 0 | 0 | | 0 | P, channel |
+| 2 fC peak after calibration | channel with its logic | 28.5 | 29.7 | 29.7 | mV | at least 25; 30 to 60 at tt_1v20_27c, missed | P, channel |
+| supply power | after calibration | 86.0 | 105.6 | 127.2 | uW | at most 120 at tt_1v20_27c | P, channel |
+| pseudo-resistor | | 1.21 | 1.21 | 1.35 | GOhm | at least 1 | SO, pseudo |
+| model agreement | 2 fC peak, model against transistors | | | | % | at most 3; the model is not built | |
+
+Two rows are missed with the present bias. The ENC at ff_1v32_70c is 203.6 e- and the 2 fC peak at typical is 29.7 mV against the 30 mV that the specification asks for. Both follow from the change of Rcn. With Rcn at 60 kOhm (the same benches on a copy of the bias netlist, run on 2026-12-25) the ENC is 187.8 e- at ff_1v32_70c and 159.7 e- at tt_1v20_27c, and the 2 fC peak of the pulse bench 31.9 mV at tt_1v20_27c and 30.1 mV at ff_1v32_70c. With 40 kOhm the gain falls by about 7% at every corner and the ENC rises with it. The sign-off run SO met both rows.
+
+The 1 fC gain of the noise bench is 14.7 mV/fC at tt_1v20_27c, 14.7 at ss_1v08_0c and 14.1 at ff_1v32_70c. The best-fit slope over 0.5 to 10 fC (linearity bench) is 15.3, 15.1 and 15.2 mV/fC, because the peak rises slightly faster than the charge. The baseline of OUT sits at 0.548 V at tt_1v20_27c, 0.495 V at ss_1v08_0c and 0.602 V at ff_1v32_70c.
+
+## Figures for a photon-counting pixel
+
+These figures answer what a pixel designer asks of the channel beside the specification's rows. Each comes from a study bench in signoff/moolark.toml, run on the extracted CSA with the bias as it now stands (cascode reference resistor of 40 kOhm), at the three corners. The runs are listed at the end of this page.
+
+### Return to baseline and pile-up
+
+After a hit the CSA output returns at the reset's saturation current, and the shaper's baseline follows it. The baseline_return bench (run S) injects 2 fC and then 10 fC into the trimmed channel and measures the time from the hit until OUT stays within 1% of the 2 fC peak, and until the CSA output stays within 1 mV of its rest level.
+
+| Corner | OUT within 1% of a 2 fC peak, after 2 fC | after 10 fC | CSA output within 1 mV, after 2 fC | after 10 fC |
+|---|---|---|---|---|
+| tt_1v20_27c | 12.9 us | 33.4 us | 17.4 us | 37.6 us |
+| ss_1v08_0c | 16.3 us | 44.5 us | 23.0 us | 50.8 us |
+| ff_1v32_70c | 9.6 us | 22.5 us | 12.0 us | 24.7 us |
+
+The pileup bench (run S) sends trains of eight 2 fC hits at a steady rate (20, 50, 100, 200 and 500 kHz) and reads the eighth peak from the quiet baseline, as a fixed threshold would see it, against the first peak of the slowest train, which has nothing before it. The peak falls at high rates because each hit lands in the undershoot of the ones before. The rate at which it first falls by 1% is interpolated between the sweep points (python3 -m moolark.post pileup).
+
+| Corner | 8th peak against a lone hit at 50 kHz | at 100 kHz | at 200 kHz | Rate for a 1% shift |
+|---|---|---|---|---|
+| tt_1v20_27c | -0.16% | -1.7% | -5.2% | 77 kHz |
+| ss_1v08_0c | -0.47% | -2.9% | -5.2% | 61 kHz |
+| ff_1v32_70c | -0.02% | -0.55% | -2.9% | 119 kHz |
+
+Note that these are regular trains of eight hits. With random arrival at the same mean rate each hit is moved by an amount that depends on how close the hits before it came, and such trains were not simulated on the transistor channel.
+
+### Sensor leakage
+
+The reset carries the sensor's leakage and the input nMOS's gate current in its linear region, so the leakage moves the CSA's operating point and with it the gain. The leakage bench (run S) adds a DC current at IN, runs a new trim search at each level and reads the 2 fC peak. The table gives the leakage at which that reading first moves 1% from its value at the nominal 100 pA, interpolated between the sweep points (100, 200, 300, 500 and 700 pA, then 1, 2, 5 and 20 nA). In the last column the leakage reaches the reset's saturation current, the CSA output runs towards its rail and the reading falls by 15% or more.
+
+| Corner | 2 fC reads within 1% up to | Reading at 300 pA against 100 pA | Reading breaks down between |
+|---|---|---|---|
+| tt_1v20_27c | 254 pA | +1.3% | 0.5 and 0.7 nA |
+| ss_1v08_0c | 247 pA | +1.4% | 0.3 and 0.5 nA |
+| ff_1v32_70c | 202 pA | +2.0% | 0.7 and 1 nA |
+
+The reading rises with leakage because the reset's drain-source voltage grows and the CSA output rests higher. A pixel whose sensor leaks more than about 200 pA therefore reads more than 1% high, and above a few hundred pA the channel does not work.
+
+### Gain and ENC against the sensor capacitance
+
+The noise bench was run at 0.5, 1 and 2 pF (run S). The gain is the 1 fC peak at OUT over the charge, and the ENC comes from .noise integrated against that pulse. The slope is the least-squares line through the three points (`python3 -m moolark.sheet`).
+
+| Corner | Gain at 0.5 / 1 / 2 pF, mV/fC | ENC at 0.5 / 1 / 2 pF, e- rms | ENC slope, e-/pF |
+|---|---|---|---|
+| tt_1v20_27c | 16.2 / 14.7 / 12.4 | 127 / 171 / 268 | 95 |
+| ss_1v08_0c | 15.9 / 14.7 / 12.9 | 114 / 150 / 232 | 79 |
+| ff_1v32_70c | 16.1 / 14.1 / 11.3 | 147 / 204 / 324 | 118 |
+
+The CSA's share of the output noise power grows from 61 to 67% at 0.5 pF to 86% at 2 pF, as expected for series noise, while the shaper's resistors and OTA make up most of the rest. Note that the ENC at ff_1v32_70c with 1 pF is 203.6 e-, above the specification's 200 e- (see the electrical characteristics).
+
+### Power of each block after calibration
+
+The power bench (run S) feeds each block from its own supply, trims the channel, opens the switches and averages each supply's power from 5 to 10 us of a transient with the comparator clock stopped. The 2 uA reference comes from its own bench supply and is not counted.
+
+| Block | tt_1v20_27c, uW | ss_1v08_0c, uW | ff_1v32_70c, uW |
+|---|---|---|---|
+| CSA core | 53.1 | 44.6 | 61.1 |
+| shaper | 22.1 | 16.4 | 28.3 |
+| bias | 16.8 | 13.5 | 20.5 |
+| trim DAC string | 13.3 | 10.3 | 16.6 |
+| comparator, latch cleared | 0.0008 | 0.0001 | 0.028 |
+| kit gates | 0.0019 | 0.0001 | 0.054 |
+| total | 105.3 | 84.7 | 126.5 |
+
+The specification limits the power to 120 uW at typical only. At ff_1v32_70c the channel draws 126.5 uW, mostly because the supply is 10% higher.
+
+## Plots
+
+`make plots` runs the benches below at the three corners into build/plots and draws these pictures with scripts/plots.py. They come from the same runs as the electrical characteristics, on the extracted CSA.
+
+![2 fC pulse at the three corners](plots/pulse.png)
+
+![peak against charge, with the INL](plots/linearity.png)
+
+![output noise density and ENC](plots/noise.png)
+
+![loop gain of the CSA and the shaper](plots/loop_gain.png)
+
+## Runs
+
+Every run below was made on 2026-12-25 at the three corners tt_1v20_27c, ss_1v08_0c and ff_1v32_70c, with the CSA as its extracted layout and the other cells as schematics, unless the run says otherwise.
+
+| Run | Command | Design |
+|---|---|---|
+| P | `make plots`, which runs `signoff sim signoff/moolark.toml BENCH --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 2 --out build/plots/BENCH` for the pulse, linearity, noise, stability and channel benches | bias with Rcn at 40 kOhm |
+| S | `make studies`, which runs the same command into build/studies/BENCH for the baseline_return, pileup, leakage and power benches, and the noise bench with `--at cdet=0.5p,1p,2p` into build/studies/noise_cdet | bias with Rcn at 40 kOhm |
+| SO | the sign-off run, `signoff run signoff/moolark.toml` (as `make signoff` runs it), with 10 mismatch samples at tt_1v20_27c for the shared-node row | bias with Rcn at 60 kOhm, before the change |
+
+The runs' folders are not kept in the project. `make plots` and `make studies` remake them, and a run that is already there is not repeated.
