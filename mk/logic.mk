@@ -1,0 +1,33 @@
+# Calibration logic: Verilator bench, Icarus reset test and the stock OpenROAD flow
+#   make logic         both of the next two, as the logic bench of the sign-off runs them
+#   make logic-bench   self-checking bench of moolark_cal around a model of the trim loop
+#   make reset-test    outputs left unknown after reset, in Icarus
+#   make flow          moolark_cal routed by ORFS on ihp-sg13g2, with slack at the slow and fast corners
+
+LOGIC := $(BUILD)/logic
+LOGIC_TB := $(LOGIC)/cal_tb
+
+.PHONY: logic logic-tb logic-bench reset-test flow
+
+logic: logic-bench reset-test
+
+logic-tb: $(LOGIC_TB)
+
+# Registers start random rather than at zero, so that the bench sees what reset really sets.
+$(LOGIC_TB): rtl/moolark_cal.sv benches/logic/cal_tb.cpp mk/logic.mk
+	@mkdir -p $(LOGIC)
+	@verilator --cc --exe --build -j 2 -Wall --x-assign unique --x-initial unique -CFLAGS -O1 \
+	  --Mdir $(LOGIC)/obj -o $(abspath $@) rtl/moolark_cal.sv benches/logic/cal_tb.cpp \
+	  > $(LOGIC)/build.log 2>&1 || { cat $(LOGIC)/build.log; exit 1; }
+
+logic-bench: $(LOGIC_TB)
+	@$(LOGIC_TB)
+
+reset-test:
+	@mkdir -p $(LOGIC)
+	@iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC)/cal_reset.vvp benches/logic/cal_reset_tb.sv rtl/moolark_cal.sv
+	@vvp -n $(LOGIC)/cal_reset.vvp > $(LOGIC)/cal_reset.log 2>&1 || { cat $(LOGIC)/cal_reset.log; exit 1; }
+	@grep -v '\$$finish called' $(LOGIC)/cal_reset.log
+
+flow:
+	flow/run.sh $(BUILD)/flow
