@@ -56,6 +56,10 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Outputs undefined before the first clock edge.** Verilator starts every register at zero, and an asynchronous clear does not run unless its signal has an edge, so with EN low from time zero the registered code, `cal` and `cmp_en` came out as zeros, which is not the reset state. Fix: the state is Gray-coded with all zeros as the reset state, and the code, `cal`, `cmp_en` and done are decoded from it; Gray coding keeps the decoded `cmp_en` and done free of glitches.
 
+**Logic bench blind to a code change in RELEASE.** We ran the logic bench on eleven edited copies of the RTL, each a slip a designer could make (one synchroniser stage, CMP_EN also in SETTLE or in RELEASE, the code or the bit count left out of the clear, no settling cycle, `cal` held through RELEASE, the comparator's sense inverted, the search on the rising edge, the falling-edge registers cleared by EN itself). It caught ten. The eleventh kept the trial bit in the RELEASE cycle, so the DAC went to the final code plus one LSB while the switches opened and came back at DONE, with the right final code. Fix: the bench checks that the code stays put once `cal` falls, and finds 3124 failures on that copy.
+
+**Trim loop model with the wrong step.** The first cut of the logic bench drew the slope of VS against the code from 5 to 7 mV a code, near the step of the string in the plan (7.5 mV at 1.32 V, design review finding 5) and not the 2.5 mV string that was built. The dac_step bench gives 2.37 to 2.47 mV over the three sign-off corners (schematic DAC). The bench now draws 2.0 to 2.8 mV. The search's result depends only on where the threshold falls between codes, so no verdict changed.
+
 ## Measurement code
 
 **Least squares in coulombs.** `inl_percent` gave 91% because numpy's solver dropped the 1e-15 charge column as rank-deficient. The format test caught it; the fit now runs in units of full scale.
