@@ -65,6 +65,8 @@ Two of the design review's findings are covered here. Finding 5 (no rounding ste
 
 `benches/logic/cal_reset_tb.sv` runs two copies of the RTL in Icarus with every input defined from time zero. One is reset by the clock running with EN low and then calibrates once, and the other by a pulse on EN with the clock stopped. `reset_unknown_outputs` counts the output bits that are X or Z just before any rising edge after the first falling one, through the calibration and three cycles after DONE, and in the stopped copy after its pulse (row logic_reset, at most 0). A defined but wrong reset value (anything but mid-scale with `cal` high) ends the run with an error. In simulation the EN clear acts on an edge, so a copy with EN low from time zero and no clock edge would keep its X, whereas the flip-flops clear on the level in silicon. That is why each copy is reset by one of the two events that can follow power-up.
 
+`make test` also runs the reset test on a copy of the RTL with the code register left out of the clear (`tests/faults/cal_code_clear_dropped.patch`), where it must count the unknown bits and end with an error.
+
 ## Flow
 
 `flow/run.sh` takes moolark_cal through the stock ORFS flow for ihp-sg13g2 in `build/flow` (or in signoff's run folder), with the settings in `flow/config.mk`. Both Liberty corners are loaded, so that repair sees setup at the slow corner (1.08 V, 125 C) and hold at the fast one (1.32 V, -40 C). The clock tree keeps the kit's fanout limit of 8. `flow/slack.tcl` then reads the routed database with both corners, extracts parasitics again and writes the worst setup and hold slack at each corner, with the worst paths beside them. We extract again because the clock tree buffers are named after the clock bit (`in_bus[0]`) with bare brackets, and those names do not survive the flow's own SPEF round trip, which would leave the clock leaves without parasitics. `python3 -m moolark.flow` reads the detailed router's violation count and the slack report, and fails on a missing report or a line that it cannot read. It prints `drc_violations`, `worst_slack_slow_ns` and `worst_slack_fast_ns`, the lower of setup and hold at each corner, rounded down to 0.1 ps.
