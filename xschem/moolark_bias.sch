@@ -178,8 +178,8 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l74 lab=PS}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l75 lab=IPR}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l76 lab=VDD}
 
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=Rcn w=0.5e-6 l=78.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {40k; with 60k the input drain sat at 0.20 V at ff and the cascode left saturation} 20 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=Rcn w=0.5e-6 l=108.07e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {55k, between cascode room at ff (60k: INL 1.10% at ff wcs) and input drain room (40k: ENC 204 e- at ff)} 20 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 370 0 1 {name=l77 lab=VCASN}
 C {devices/lab_pin.sym} 0 430 0 1 {name=l78 lab=CN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=Mncn l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
