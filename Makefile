@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
 XSCHEM_FLAGS := --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists cosim test signoff clean
+.PHONY: all netlists cosim model test signoff clean
 .NOTPARALLEL:
 all: netlists cosim
 

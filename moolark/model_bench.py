@@ -1,0 +1,350 @@
+"""The model bench: fit the Verilog-A channel model at one corner and compare it with the transistors."""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from moolark import measure, model_fit
+from moolark.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "moolark_channel.osdi"
+KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+MODEL_NAME = "moolark_channel_fit"
+
+CHARGE = 2e-15
+T_START = 200e-9
+SENSOR = 1e-12
+TIMEOUT = 1800
+
+# the CSA's gain at 2 fC is taken over this window; two passes settle it, because the reset law moves with it
+GAIN_WINDOW = (250e-9, 600e-9)
+GAIN_STEPS = 2
+
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+{osdi}
+"""
+
+# braces doubled, because the decks go through str.format
+PULSE = "pwl(0 0 {{tq}} 0 {{tq+0.5n}} {{qin/4.5n}} {{tq+4.5n}} {{qin/4.5n}} {{tq+5n}} 0)"
+
+TRANSISTOR_DECK = f"""\
+moolark model bench: transistors, AC, noise and the 2 fC pulse after the trim search
+.include {{header}}
+.include {{netlist}}
+.param cdet=1p
+.param qin=2f tq=200n
+.include {{root}}/spice/moolark_analog.spice
+.include {{root}}/benches/sensor.spice
+.include {{root}}/benches/analog_drive.spice
+xshot in 0 moolark_shot
+
+* collected charge, 4 ns pulse; AC 1 drives the transfers and the noise
+iq in 0 dc 0 ac 1 {PULSE}
+
+.control
+source {{root}}/benches/trim_search.ctl
+
+op
+let baseline = v(out)
+echo "transistor_baseline = $&baseline"
+
+ac dec 20 100 100meg
+let csa_re = real(v(xa.csa_out))
+let csa_im = imag(v(xa.csa_out))
+let out_re = real(v(out))
+let out_im = imag(v(out))
+wrdata transistor_ac.txt csa_re csa_im out_re out_im
+
+noise v(out) iq dec 20 1k 100meg 1
+setplot previous
+wrdata transistor_noise.txt onoise_spectrum inoise_spectrum
+
+* .noise stops with "no data saved" under a save list, so the list comes only now
+save out xa.csa_out
+tran 1n 1.5u
+wrdata transistor_pulse.txt v(out) v(xa.csa_out)
+echo "transistor_done = 1"
+.endc
+.end
+"""
+
+MODEL_DECK = f"""\
+moolark model bench: the fitted model, 2 fC pulse and noise
+.param qin=2f tq=200n
+.include model_card.spice
+n1 in csa out {MODEL_NAME}
+cload out 0 0.5p
+iq in 0 dc 0 ac 1 {PULSE}
+
+.control
+pre_osdi {{osdi}}
+tran 1n 1.5u
+wrdata model_pulse.txt v(out) v(csa)
+noise v(out) iq dec 20 1k 100meg 1
+setplot previous
+wrdata model_noise.txt onoise_spectrum inoise_spectrum
+echo "model_done = 1"
+.endc
+.end
+"""
+
+
+class BenchError(MeasureError):
+    pass
+
+
+# ngspice
+
+def write_spiceinit(folder):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = "\n".join(f"osdi {kit / name}" for name in KIT_OSDI)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=lines))
+
+
+def run_ngspice(folder, deck, done):
+    """Run a deck in batch mode; any error, a non-zero exit or a missing end marker fails."""
+    log_path = folder / (Path(deck).stem + ".log")
+    try:
+        with open(log_path, "w") as log:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                    timeout=TIMEOUT)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck}: ngspice ran longer than {TIMEOUT} s") from None
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"{deck}: ngspice exited with {result.returncode}, see {log_path}")
+    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)
+              or "aborted" in line]
+    if errors:
+        raise BenchError(f"{deck}: {errors[0].strip()} (see {log_path})")
+    if echoed(text, done, log_path) != 1:
+        raise BenchError(f"{deck}: did not run to its end, see {log_path}")
+    return text
+
+
+def echoed(text, name, where):
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"{where}: expected one line '{name} = ...', found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"{where}: '{name} = {found[0]}' is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{where}: '{name} = {found[0]}' is not finite")
+    return value
+
+
+# model card
+
+def model_card(parameters, name=MODEL_NAME):
+    """A .model line of the compiled module with the given parameters."""
+    fields = "\n".join(f"+ {key}={value:.9g}" for key, value in parameters.items())
+    return f".model {name} moolark_channel\n{fields}\n"
+
+
+def load_parameters(path):
+    """Model parameters from the model_params.json that the bench wrote."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+        parameters = data["parameters"]
+    except FileNotFoundError:
+        raise BenchError(f"{path}: no such file") from None
+    except (ValueError, KeyError, TypeError):
+        raise BenchError(f"{path}: not a model parameter file") from None
+    if not parameters or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in parameters.values()):
+        raise BenchError(f"{path}: a parameter is missing or not a finite number")
+    return data
+
+
+# fit
+
+def fit(folder, baseline):
+    scale, (csa_re, csa_im, out_re, out_im) = measure.read_wrdata(folder / "transistor_ac.txt", 4)
+    csa = csa_re + 1j * csa_im
+    out = out_re + 1j * out_im
+    freq_noise, (out_noise, in_noise) = measure.read_wrdata(folder / "transistor_noise.txt", 2)
+    time, (pulse_out, pulse_csa) = measure.read_wrdata(folder / "transistor_pulse.txt", 2)
+
+    # the transfers count by the chain's response, the noise by its share of output power per decade
+    band = np.abs(out) / np.max(np.abs(out))
+    csa_fit = model_fit.fit_csa(scale, csa, band)
+    shaper_fit = model_fit.fit_shaper(scale, out / csa, band)
+    share = out_noise ** 2 * freq_noise
+    noise_fit = model_fit.fit_noise(freq_noise, in_noise, SENSOR, share / np.max(share))
+
+    if csa_fit["cf_eff"] <= 0:
+        raise BenchError("the CSA output falls for collected electrons")
+    if shaper_fit["gain"] <= 0:
+        raise BenchError("the shaper does not invert")
+
+    i_reset = reset(time, pulse_csa, csa_fit["cf_eff"], csa_fit["tau_reset"])
+
+    parameters = {
+        "cf_eff": csa_fit["cf_eff"],
+        "tau_rise": csa_fit["tau_rise"],
+        "tau_pole": csa_fit["tau_pole"],
+        "tau_zero": csa_fit["tau_zero"],
+        "tau_reset": csa_fit["tau_reset"],
+        "i_reset": i_reset,
+        "gain": shaper_fit["gain"],
+        "tau_shaper": shaper_fit["tau"],
+        "q_shaper": shaper_fit["q"],
+        "tau_extra": shaper_fit["tau_extra"],
+        "q_extra": shaper_fit["q_extra"],
+        "baseline": baseline,
+        "c_input": SENSOR,
+        "white_series": noise_fit["white_series"],
+        "flicker_series": noise_fit["flicker_series"],
+        "white_parallel": noise_fit["white_parallel"],
+    }
+    errors = {"csa": csa_fit["rms_log_error"], "shaper": shaper_fit["rms_log_error"],
+              "noise": noise_fit["rms_log_error"]}
+    transistor = {"time": time, "out": pulse_out, "csa": pulse_csa, "freq": freq_noise, "noise": out_noise}
+    return parameters, errors, transistor
+
+
+def reset(time, csa, cf_eff, tau_reset):
+    i_reset = model_fit.reset_current(time, csa, T_START, cf_eff, tau_reset)
+    if math.isinf(i_reset):
+        # no saturation seen: a saturation current far above the pulse's keeps the small-signal law
+        i_reset = 1e3 * CHARGE / tau_reset
+    return i_reset
+
+
+def csa_ratio(time, csa, model_time, model_csa):
+    """Mean ratio of the transistors' CSA pulse to the model's over the shaper's window."""
+    window = (time >= GAIN_WINDOW[0]) & (time <= GAIN_WINDOW[1])
+    if np.count_nonzero(window) < 10:
+        raise BenchError("the transistors' CSA trace does not cover the gain window")
+    ours = csa[window] - csa[np.searchsorted(time, T_START, side="right") - 1]
+    theirs = np.interp(time[window], model_time, model_csa)
+    if np.any(ours <= 0) or np.any(theirs <= 0):
+        raise BenchError("a CSA pulse is not positive over the gain window")
+    return float(np.mean(ours / theirs))
+
+
+def pulse_figures(time, out, freq, noise):
+    t_peak, value = measure.pulse_extremum(time, out, T_START)
+    enc = measure.enc_electrons(freq, noise, CHARGE, time, out, T_START)
+    return {"peak": value, "tpeak": t_peak - T_START, "enc": enc}
+
+
+def run(folder, header, netlist, corner):
+    if not OSDI.is_file():
+        raise BenchError(f"{OSDI} is missing; make model compiles it")
+    write_spiceinit(folder)
+
+    # transistors
+    (folder / "transistors.sp").write_text(TRANSISTOR_DECK.format(header=header, netlist=netlist, root=ROOT))
+    log = run_ngspice(folder, "transistors.sp", "transistor_done")
+    trim_code = echoed(log, "trim_code", folder / "transistors.log")
+    baseline = echoed(log, "transistor_baseline", folder / "transistors.log")
+    parameters, errors, transistor = fit(folder, baseline)
+
+    # the model, with the CSA's charge gain moved from its small-signal value to its gain at 2 fC
+    (folder / "model.sp").write_text(MODEL_DECK.format(osdi=OSDI))
+    cf_small = parameters["cf_eff"]
+    for _ in range(GAIN_STEPS):
+        (folder / "model_card.spice").write_text(model_card(parameters))
+        run_ngspice(folder, "model.sp", "model_done")
+        model_time, (model_out, model_csa) = measure.read_wrdata(folder / "model_pulse.txt", 2)
+        ratio = csa_ratio(transistor["time"], transistor["csa"], model_time, model_csa)
+        parameters["cf_eff"] /= ratio
+        parameters["i_reset"] = reset(transistor["time"], transistor["csa"], parameters["cf_eff"],
+                                      parameters["tau_reset"])
+
+    data = {"corner": corner, "parameters": parameters, "fit_rms_log_error": errors}
+    (folder / "model_params.json").write_text(json.dumps(data, indent=2) + "\n")
+    (folder / "model_card.spice").write_text(model_card(parameters))
+    run_ngspice(folder, "model.sp", "model_done")
+    model_time, (model_out, _) = measure.read_wrdata(folder / "model_pulse.txt", 2)
+    model_freq, (model_noise, _) = measure.read_wrdata(folder / "model_noise.txt", 2)
+
+    ours = pulse_figures(transistor["time"], transistor["out"], transistor["freq"], transistor["noise"])
+    theirs = pulse_figures(model_time, model_out, model_freq, model_noise)
+    if ours["peak"] == 0:
+        raise BenchError("the transistors give no pulse")
+
+    figures = {
+        "peak_err_pct": 100 * abs(theirs["peak"] - ours["peak"]) / abs(ours["peak"]),
+        "peak_model_mv": abs(theirs["peak"]) * 1e3,
+        "peak_transistor_mv": abs(ours["peak"]) * 1e3,
+        "tpeak_model_ns": theirs["tpeak"] * 1e9,
+        "tpeak_transistor_ns": ours["tpeak"] * 1e9,
+        "enc_model_e": theirs["enc"],
+        "enc_transistor_e": ours["enc"],
+        "enc_err_pct": 100 * abs(theirs["enc"] - ours["enc"]) / ours["enc"],
+        "trim_code": trim_code,
+        "fit_gain_mv_per_fc": 1e-15 / parameters["cf_eff"] * 1e3,
+        "fit_gain_above_small_signal_pct": 100 * (cf_small / parameters["cf_eff"] - 1),
+        "fit_cf_eff_ff": parameters["cf_eff"] * 1e15,
+        "fit_tau_rise_ns": parameters["tau_rise"] * 1e9,
+        "fit_tau_pole_ns": parameters["tau_pole"] * 1e9,
+        "fit_tau_zero_ns": parameters["tau_zero"] * 1e9,
+        "fit_tau_reset_us": parameters["tau_reset"] * 1e6,
+        "fit_reset_current_na": parameters["i_reset"] * 1e9,
+        "fit_shaper_gain": parameters["gain"],
+        "fit_tau_shaper_ns": parameters["tau_shaper"] * 1e9,
+        "fit_q_shaper": parameters["q_shaper"],
+        "fit_tau_extra_ns": parameters["tau_extra"] * 1e9,
+        "fit_q_extra": parameters["q_extra"],
+        "fit_baseline_mv": parameters["baseline"] * 1e3,
+        "fit_white_nv_rthz": math.sqrt(parameters["white_series"]) * 1e9,
+        "fit_flicker_1khz_nv_rthz": math.sqrt(parameters["flicker_series"] / 1e3) * 1e9,
+        "fit_parallel_fa_rthz": math.sqrt(parameters["white_parallel"]) * 1e15,
+        "fit_csa_err_pct": 100 * errors["csa"],
+        "fit_shaper_err_pct": 100 * errors["shaper"],
+        "fit_noise_err_pct": 100 * errors["noise"],
+    }
+    data["figures"] = figures
+    (folder / "model_params.json").write_text(json.dumps(data, indent=2) + "\n")
+    return figures
+
+
+def main():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        sys.stderr.write(f"moolark.model_bench: {', '.join(missing)} not set\n")
+        return 2
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            sys.stderr.write(f"moolark.model_bench: {path} is missing\n")
+            return 2
+    if not folder.is_dir():
+        sys.stderr.write(f"moolark.model_bench: {folder} is not a folder\n")
+        return 2
+
+    try:
+        figures = run(folder, header.resolve(), netlist.resolve(), os.environ["SIGNOFF_CORNER"])
+    except MeasureError as err:
+        sys.stderr.write(f"moolark.model_bench: {err}\n")
+        return 1
+
+    print("Figures named _model_ come from the Verilog-A model in ngspice, and every fit_ figure is a model parameter.")
+    print("Figures named _transistor_ come from the transistors, with the CSA as the sign-off run simulates it.")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,215 @@
+"""Long records taken with the fitted channel model: linearity, noise spectrum and pile-up."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from moolark import measure, model_bench
+from moolark.measure import MeasureError
+
+CORNERS = ("tt_1v20_27c", "ss_1v08_0c", "ff_1v32_70c")
+
+USAGE = """\
+usage: python3 -m moolark.model_records linearity|spectrum|pileup RUN OUT
+
+RUN is the --out folder of `signoff sim signoff/moolark.toml model` at the
+three corners, whose model_params.json give the parameters. The records go
+under OUT/KIND/CORNER, and the figures are printed as `name = value` lines.
+"""
+
+HIT = "{t:.12g} 0 {t1:.12g} {i:.6g} {t2:.12g} {i:.6g} {t3:.12g} 0"
+
+LINEARITY_CHARGES = np.round(np.arange(1, 101) * 0.1, 1) * 1e-15
+INL_FROM = 0.5e-15
+FULL_SCALE = 10e-15
+
+PILEUP_RATES = (10e3, 20e3, 50e3, 100e3, 200e3, 500e3, 1e6)
+PILEUP_HITS = 200
+PILEUP_SEED = 2026
+PILEUP_CHARGE = 2e-15
+PILEUP_SHIFT_PCT = 1.0
+
+
+def hit(t, charge):
+    """The benches' 4 ns charge pulse as PWL points, starting at t."""
+    return HIT.format(t=t, t1=t + 0.5e-9, t2=t + 4.5e-9, t3=t + 5e-9, i=charge / 4.5e-9)
+
+
+def header(title, parameters):
+    return f"{title}\n{model_bench.model_card(parameters)}"
+
+
+def control(body):
+    return f".control\npre_osdi {model_bench.OSDI}\n{body}\necho \"record_done = 1\"\n.endc\n.end\n"
+
+
+def run_deck(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "record.sp").write_text(text)
+    model_bench.run_ngspice(folder, "record.sp", "record_done")
+
+
+# linearity
+
+def linearity(folder, parameters):
+    lines = [header("moolark model record: peak against charge", parameters)]
+    for k, charge in enumerate(LINEARITY_CHARGES):
+        lines.append(f"i{k} in{k} 0 pwl({hit(200e-9, charge)})")
+        lines.append(f"n{k} in{k} csa{k} out{k} {model_bench.MODEL_NAME}")
+        lines.append(f"c{k} out{k} 0 0.5p")
+    outputs = " ".join(f"v(out{k})" for k in range(LINEARITY_CHARGES.size))
+    lines.append(control(f"tran 1n 1.5u\nwrdata peaks_raw.txt {outputs}"))
+    run_deck(folder, "\n".join(lines))
+
+    time, traces = measure.read_wrdata(folder / "peaks_raw.txt", LINEARITY_CHARGES.size)
+    peaks = np.array([abs(measure.pulse_extremum(time, trace, 200e-9)[1]) for trace in traces])
+    np.savetxt(folder / "peaks.txt", np.column_stack([LINEARITY_CHARGES, peaks]), header="charge_C peak_V")
+    used = LINEARITY_CHARGES >= INL_FROM - 1e-20
+    gain = peaks / LINEARITY_CHARGES * 1e-15 * 1e3
+    return {
+        "inl_pct": measure.inl_percent(LINEARITY_CHARGES[used], peaks[used], FULL_SCALE),
+        "peak_10fc_mv": peaks[-1] * 1e3,
+        "gain_min_mv_per_fc": float(np.min(gain[used])),
+        "gain_max_mv_per_fc": float(np.max(gain[used])),
+    }
+
+
+# spectrum
+
+def spectrum(folder, parameters):
+    deck = header("moolark model record: output noise from 1 Hz to 1 GHz", parameters) + f"""
+iq in 0 dc 0 ac 1 pwl({hit(200e-9, 2e-15)})
+n1 in csa out {model_bench.MODEL_NAME}
+cload out 0 0.5p
+""" + control("tran 1n 1.5u\nwrdata pulse.txt v(out)\nnoise v(out) iq dec 50 1 1g 1\nsetplot previous\n"
+              "wrdata noise.txt onoise_spectrum inoise_spectrum")
+    run_deck(folder, deck)
+
+    freq, (out_noise, _) = measure.read_wrdata(folder / "noise.txt", 2)
+    time, out = measure.read_trace(folder / "pulse.txt")
+    band = (freq >= 1e3) & (freq <= 100e6)
+    return {
+        "enc_e": measure.enc_electrons(freq, out_noise, 2e-15, time, out, 200e-9),
+        "enc_bench_band_e": measure.enc_electrons(freq[band], out_noise[band], 2e-15, time, out, 200e-9),
+        "out_rms_uv": measure.rms_noise(freq, out_noise) * 1e6,
+        "peak_density_nv_rthz": float(np.max(out_noise)) * 1e9,
+        "peak_density_hz": float(freq[int(np.argmax(out_noise))]),
+    }
+
+
+# pile-up
+
+def arrivals(rate, hits=PILEUP_HITS, seed=PILEUP_SEED):
+    """Poisson arrival times of `hits` hits at `rate`, from a fixed seed, the first after 1 us.
+
+    A gap shorter than one 5 ns pulse is stretched to 6 ns, because PWL times must rise.
+    """
+    gaps = np.maximum(np.random.default_rng(seed).exponential(1 / rate, hits), 6e-9)
+    return 1e-6 + np.cumsum(gaps) - gaps[0]
+
+
+def window_minimum(time, out, start, stop):
+    """Lowest value of out between start and stop, refined by a parabola through the lowest sample."""
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    if inside.size < 3:
+        raise MeasureError(f"fewer than three samples between {start:g} and {stop:g} s")
+    k = inside[int(np.argmin(out[inside]))]
+    if 0 < k < time.size - 1:
+        t = time[k - 1:k + 2] - time[k]
+        curve = np.polyfit(t, out[k - 1:k + 2], 2)
+        if curve[0] > 0:
+            return min(out[k], float(np.polyval(curve, -curve[1] / (2 * curve[0]))))
+    return float(out[k])
+
+
+def pileup(folder, parameters):
+    baseline = parameters["baseline"]
+    deck_lines = [header("moolark model record: mean peak against hit rate", parameters)]
+    deck_lines.append(f"ione in0 0 pwl({hit(1e-6, PILEUP_CHARGE)})")
+    deck_lines.append(f"n0 in0 csa0 out0 {model_bench.MODEL_NAME}")
+    deck_lines.append("c0 out0 0 0.5p")
+    body = ["tran 1n 3u", "wrdata single.txt v(out0)"]
+    starts = {}
+    for k, rate in enumerate(PILEUP_RATES, start=1):
+        times = arrivals(rate)
+        starts[rate] = times
+        points = " ".join(hit(t, PILEUP_CHARGE) for t in times)
+        deck_lines.append(f"i{k} in{k} 0 pwl({points})")
+        deck_lines.append(f"n{k} in{k} csa{k} out{k} {model_bench.MODEL_NAME}")
+        deck_lines.append(f"c{k} out{k} 0 0.5p")
+    stop = max(times[-1] for times in starts.values()) + 3e-6
+
+    # one transient for every rate; a 10 ns step keeps the parabola at the peak well inside its error
+    body += [f"tran 10n {stop:.6g} 0 10n"]
+    for k in range(1, len(PILEUP_RATES) + 1):
+        body.append(f"wrdata rate{k}.txt v(out{k})")
+    deck_lines.append(control("\n".join(body)))
+    run_deck(folder, "\n".join(deck_lines))
+
+    time, out = measure.read_trace(folder / "single.txt")
+    single = baseline - window_minimum(time, out, 1e-6, 3e-6)
+    if single <= 0:
+        raise MeasureError("the single hit gives no pulse")
+
+    figures = {"single_peak_mv": single * 1e3}
+    shifts = []
+    for k, rate in enumerate(PILEUP_RATES, start=1):
+        time, out = measure.read_trace(folder / f"rate{k}.txt")
+        peaks = [baseline - window_minimum(time, out, t, t + 600e-9) for t in starts[rate]]
+        shift = 100 * (np.mean(peaks) - single) / single
+        shifts.append(shift)
+        figures[f"shift_{rate / 1e3:g}khz_pct"] = shift
+    figures["rate_1pct_khz"] = crossing(PILEUP_RATES, shifts, PILEUP_SHIFT_PCT) / 1e3
+    return figures
+
+
+def crossing(rates, shifts, level):
+    """Rate at which |shift| first reaches level, interpolated on log rate; NaN when it never does."""
+    size = [abs(value) for value in shifts]
+    for k in range(1, len(rates)):
+        if size[k - 1] < level <= size[k]:
+            span = math.log(rates[k] / rates[k - 1])
+            fraction = (level - size[k - 1]) / (size[k] - size[k - 1])
+            return rates[k - 1] * math.exp(fraction * span)
+    if size[0] >= level:
+        return rates[0]
+    return math.nan
+
+
+KINDS = {"linearity": linearity, "spectrum": spectrum, "pileup": pileup}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 3 or argv[0] not in KINDS:
+        sys.stderr.write(USAGE)
+        return 2
+    kind, run, out = argv[0], Path(argv[1]), Path(argv[2])
+    if not model_bench.OSDI.is_file():
+        sys.stderr.write(f"moolark.model_records: {model_bench.OSDI} is missing; make model compiles it\n")
+        return 1
+
+    lines = []
+    try:
+        for corner in CORNERS:
+            data = model_bench.load_parameters(run / "spec" / "model" / corner / "model_params.json")
+            figures = KINDS[kind](out / kind / corner, data["parameters"])
+            for name, value in figures.items():
+                lines.append(f"{corner}.{name} = {value:.6g}")
+    except MeasureError as err:
+        sys.stderr.write(f"moolark.model_records {kind}: {err}\n")
+        return 1
+
+    text = "\n".join(lines) + "\n"
+    (out / f"{kind}.txt").write_text(text)
+    sys.stdout.write(text)
+    if any("nan" in line for line in lines):
+        sys.stderr.write(f"moolark.model_records {kind}: a figure is not a number\n")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
