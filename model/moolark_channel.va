@@ -7,6 +7,7 @@ module moolark_channel(inp, csa, out);
     inout inp, csa, out;
     electrical inp, csa, out;
     electrical series, sensed, parallel, rise, loss, high, high_slope, shaped, shaped_slope;
+    electrical ota_noise, shaper_series, shaper_parallel;
 
     // input
     parameter real r_in = 1 from (0:inf);
@@ -33,6 +34,13 @@ module moolark_channel(inp, csa, out);
     parameter real white_series = 0 from [0:inf);
     parameter real flicker_series = 0 from [0:inf);
     parameter real white_parallel = 0 from [0:inf);
+
+    // shaper noise: at the OTA's input, and at the shaper's input as in the CSA
+    parameter real c_shaper = 1e-12 from (0:inf);
+    parameter real white_ota = 0 from [0:inf);
+    parameter real flicker_ota = 0 from [0:inf);
+    parameter real white_shaper_series = 0 from [0:inf);
+    parameter real white_shaper_parallel = 0 from [0:inf);
 
     real i_signal, v_reset;
 
@@ -64,14 +72,28 @@ module moolark_channel(inp, csa, out);
         I(csa) <+ tau_reset * ddt(V(csa))
             + tau_reset / cf_eff * (i_reset * tanh(V(csa) / v_reset) - 1e-6 * V(loss));
 
-        // CR-RC pair, -G s tau / (1 + s tau/q + s^2 tau^2)
+        // OTA noise voltage e, read on 1 Ohm; the output takes H (csa - e) + e through the OTA pair
+        I(ota_noise) <+ V(ota_noise);
+        I(ota_noise) <+ white_noise(white_ota, "ota_white");
+        I(ota_noise) <+ flicker_noise(flicker_ota, 1, "ota_flicker");
+
+        // shaper series voltage, and its parallel current on c_shaper; the 1000 s leak only sets the DC point
+        I(shaper_series) <+ V(shaper_series);
+        I(shaper_series) <+ white_noise(white_shaper_series, "shaper_series");
+        I(shaper_parallel) <+ c_shaper * ddt(V(shaper_parallel)) + c_shaper / 1e3 * V(shaper_parallel);
+        I(shaper_parallel) <+ white_noise(white_shaper_parallel, "shaper_parallel");
+
+        // CR-RC pair H = -G s tau / (1 + s tau/q + s^2 tau^2), as x = u / (1 + s tau/q + s^2 tau^2) and
+        // H u = -G s tau x. The input u enters without ddt: with OpenVAF and ngspice 45, ddt() of a node that
+        // holds no charge of its own gave no response in .noise, which silenced the shaper's noise nodes.
         I(high) <+ tau_shaper * ddt(V(high)) - V(high_slope);
         I(high_slope) <+ tau_shaper * ddt(V(high_slope)) + V(high_slope) / q_shaper + V(high)
-            + gain * tau_shaper * ddt(V(csa));
+            - (V(csa) + V(shaper_series) + V(shaper_parallel) - V(ota_noise));
 
         // OTA pair
         I(shaped) <+ tau_extra * ddt(V(shaped)) - V(shaped_slope);
-        I(shaped_slope) <+ tau_extra * ddt(V(shaped_slope)) + V(shaped_slope) / q_extra + V(shaped) - V(high);
+        I(shaped_slope) <+ tau_extra * ddt(V(shaped_slope)) + V(shaped_slope) / q_extra + V(shaped)
+            + gain * V(high_slope) - V(ota_noise);
 
         I(out) <+ (V(out) - baseline - V(shaped)) / r_out;
     end

@@ -21,6 +21,7 @@ MODEL_NAME = "moolark_channel_fit"
 CHARGE = 2e-15
 T_START = 200e-9
 SENSOR = 1e-12
+SHAPER_INPUT = 1e-12
 TIMEOUT = 1800
 
 # the CSA's gain at 2 fC is taken over this window; two passes settle it, because the reset law moves with it
@@ -39,7 +40,7 @@ set numdgt=10
 PULSE = "pwl(0 0 {{tq}} 0 {{tq+0.5n}} {{qin/4.5n}} {{tq+4.5n}} {{qin/4.5n}} {{tq+5n}} 0)"
 
 TRANSISTOR_DECK = f"""\
-moolark model bench: transistors, AC, noise and the 2 fC pulse after the trim search
+moolark model bench: the channel on transistors, AC, noise and the 2 fC pulse after the trim search
 .include {{header}}
 .include {{netlist}}
 .param cdet=1p
@@ -57,7 +58,9 @@ source {{root}}/benches/trim_search.ctl
 
 op
 let baseline = v(out)
+let csa_dc = v(xa.csa_out)
 echo "transistor_baseline = $&baseline"
+echo "transistor_csa_dc = $&csa_dc"
 
 ac dec 20 100 100meg
 let csa_re = real(v(xa.csa_out))
@@ -70,6 +73,11 @@ noise v(out) iq dec 20 1k 100meg 1
 setplot previous
 wrdata transistor_noise.txt onoise_spectrum inoise_spectrum
 
+* the amplifier's own noise, at its output
+noise v(xa.csa_out) iq dec 20 1k 100meg 1
+setplot previous
+wrdata amplifier_noise.txt onoise_spectrum inoise_spectrum
+
 * .noise stops with "no data saved" under a save list, so the list comes only now
 save out xa.csa_out
 tran 1n 1.5u
@@ -78,6 +86,44 @@ echo "transistor_done = 1"
 .endc
 .end
 """
+
+# The shaper alone, fed by its bias cell and driven at the amplifier's output level. The bias outputs that
+# serve the CSA and the DAC are left open: they are separate mirror branches, and the bench checks that the
+# shaper's baseline here matches the channel's.
+SHAPER_DECK = """\
+moolark model bench: the shaper block on transistors, transfer and noise
+.include {header}
+.include {netlist}
+vdd vdd 0 {{vdd}}
+iref vdd iref 2u
+rref vdd iref 10meg
+ven en 0 {{vdd}}
+venn en_n 0 0
+vcal cal 0 0
+vcaln cal_n 0 {{vdd}}
+xbias vdd 0 iref en en_n ibcsa vcasn vcasp ipr vpr irst ibsh vref idac vtarget cal cal_n moolark_bias
+xshaper vdd 0 in out out vref ibsh moolark_shaper
+vin in 0 dc {csa_dc:.9g} ac 1
+cload out 0 0.5p
+
+.control
+op
+let baseline = v(out)
+echo "shaper_baseline = $&baseline"
+ac dec 20 100 100meg
+let out_re = real(v(out))
+let out_im = imag(v(out))
+wrdata shaper_ac.txt out_re out_im
+noise v(out) vin dec 20 1k 100meg 1
+setplot previous
+wrdata shaper_noise.txt onoise_spectrum
+echo "shaper_done = 1"
+.endc
+.end
+"""
+
+# the shaper block's baseline may differ from the channel's by this much at most
+BASELINE_TOLERANCE = 2e-3
 
 MODEL_DECK = f"""\
 moolark model bench: the fitted model, 2 fC pulse and noise
@@ -177,20 +223,34 @@ def fit(folder, baseline):
     scale, (csa_re, csa_im, out_re, out_im) = measure.read_wrdata(folder / "transistor_ac.txt", 4)
     csa = csa_re + 1j * csa_im
     out = out_re + 1j * out_im
-    freq_noise, (out_noise, in_noise) = measure.read_wrdata(folder / "transistor_noise.txt", 2)
+    shaper_scale, (shaper_re, shaper_im) = measure.read_wrdata(folder / "shaper_ac.txt", 2)
+    if not np.array_equal(shaper_scale, scale):
+        raise BenchError("the shaper block and the channel were swept over different frequencies")
+    shaper = shaper_re + 1j * shaper_im
+    freq_noise, (out_noise, _) = measure.read_wrdata(folder / "transistor_noise.txt", 2)
+    amplifier_freq, (amplifier_noise, amplifier_input) = measure.read_wrdata(folder / "amplifier_noise.txt", 2)
+    shaper_freq, shaper_noise = measure.read_trace(folder / "shaper_noise.txt")
+    if not (np.array_equal(amplifier_freq, freq_noise) and np.array_equal(shaper_freq, freq_noise)):
+        raise BenchError("the noise runs were swept over different frequencies")
     time, (pulse_out, pulse_csa) = measure.read_wrdata(folder / "transistor_pulse.txt", 2)
 
-    # the transfers count by the chain's response, the noise by its share of output power per decade
+    # transfers weighted by the channel's response
     band = np.abs(out) / np.max(np.abs(out))
     csa_fit = model_fit.fit_csa(scale, csa, band)
-    shaper_fit = model_fit.fit_shaper(scale, out / csa, band)
-    share = out_noise ** 2 * freq_noise
-    noise_fit = model_fit.fit_noise(freq_noise, in_noise, SENSOR, share / np.max(share))
-
+    shaper_fit = model_fit.fit_shaper(scale, shaper, band)
     if csa_fit["cf_eff"] <= 0:
         raise BenchError("the CSA output falls for collected electrons")
     if shaper_fit["gain"] <= 0:
         raise BenchError("the shaper does not invert")
+    shaper_terms = [shaper_fit[name] for name in ("gain", "tau", "q", "tau_extra", "q_extra")]
+
+    # each block's noise weighted by its share of the channel's output power per decade
+    through_shaper = np.abs(model_fit.shaper_response(freq_noise, *shaper_terms))
+    share = (amplifier_noise * through_shaper) ** 2 * freq_noise
+    noise_fit = model_fit.fit_noise(freq_noise, amplifier_input, SENSOR, share / np.max(share))
+    share = shaper_noise ** 2 * freq_noise
+    shaper_noise_fit = model_fit.fit_shaper_noise(freq_noise, shaper_noise, shaper_terms, SHAPER_INPUT,
+                                                  share / np.max(share))
 
     i_reset = reset(time, pulse_csa, csa_fit["cf_eff"], csa_fit["tau_reset"])
 
@@ -211,9 +271,14 @@ def fit(folder, baseline):
         "white_series": noise_fit["white_series"],
         "flicker_series": noise_fit["flicker_series"],
         "white_parallel": noise_fit["white_parallel"],
+        "c_shaper": SHAPER_INPUT,
+        "white_ota": shaper_noise_fit["white_ota"],
+        "flicker_ota": shaper_noise_fit["flicker_ota"],
+        "white_shaper_series": shaper_noise_fit["white_shaper_series"],
+        "white_shaper_parallel": shaper_noise_fit["white_shaper_parallel"],
     }
     errors = {"csa": csa_fit["rms_log_error"], "shaper": shaper_fit["rms_log_error"],
-              "noise": noise_fit["rms_log_error"]}
+              "noise": noise_fit["rms_log_error"], "shaper_noise": shaper_noise_fit["rms_log_error"]}
     transistor = {"time": time, "out": pulse_out, "csa": pulse_csa, "freq": freq_noise, "noise": out_noise}
     return parameters, errors, transistor
 
@@ -254,6 +319,16 @@ def run(folder, header, netlist, corner):
     log = run_ngspice(folder, "transistors.sp", "transistor_done")
     trim_code = echoed(log, "trim_code", folder / "transistors.log")
     baseline = echoed(log, "transistor_baseline", folder / "transistors.log")
+    csa_dc = echoed(log, "transistor_csa_dc", folder / "transistors.log")
+
+    # shaper block
+    (folder / "shaper.sp").write_text(SHAPER_DECK.format(header=header, netlist=netlist, csa_dc=csa_dc))
+    log = run_ngspice(folder, "shaper.sp", "shaper_done")
+    shaper_baseline = echoed(log, "shaper_baseline", folder / "shaper.log")
+    if abs(shaper_baseline - baseline) > BASELINE_TOLERANCE:
+        raise BenchError(f"the shaper block's baseline, {shaper_baseline * 1e3:.1f} mV, is not the channel's, "
+                         f"{baseline * 1e3:.1f} mV")
+
     parameters, errors, transistor = fit(folder, baseline)
 
     # the model, with the CSA's charge gain moved from its small-signal value to its gain at 2 fC
@@ -307,9 +382,15 @@ def run(folder, header, netlist, corner):
         "fit_white_nv_rthz": math.sqrt(parameters["white_series"]) * 1e9,
         "fit_flicker_1khz_nv_rthz": math.sqrt(parameters["flicker_series"] / 1e3) * 1e9,
         "fit_parallel_fa_rthz": math.sqrt(parameters["white_parallel"]) * 1e15,
+        "fit_ota_white_nv_rthz": math.sqrt(parameters["white_ota"]) * 1e9,
+        "fit_ota_flicker_1khz_nv_rthz": math.sqrt(parameters["flicker_ota"] / 1e3) * 1e9,
+        "fit_shaper_series_nv_rthz": math.sqrt(parameters["white_shaper_series"]) * 1e9,
+        "fit_shaper_parallel_fa_rthz": math.sqrt(parameters["white_shaper_parallel"]) * 1e15,
         "fit_csa_err_pct": 100 * errors["csa"],
         "fit_shaper_err_pct": 100 * errors["shaper"],
         "fit_noise_err_pct": 100 * errors["noise"],
+        "fit_shaper_noise_err_pct": 100 * errors["shaper_noise"],
+        "shaper_baseline_offset_mv": (shaper_baseline - baseline) * 1e3,
     }
     data["figures"] = figures
     (folder / "model_params.json").write_text(json.dumps(data, indent=2) + "\n")

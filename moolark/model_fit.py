@@ -179,6 +179,21 @@ def input_noise_power(freq, c_input, white_series, flicker_series, white_paralle
     return white_parallel + (omega * c_input) ** 2 * (white_series + flicker_series / freq)
 
 
+def _fit_power(freq, power, columns, weight, what):
+    """Non-negative terms whose sum of columns best matches power, by relative error."""
+    rows = columns / power[:, None] * np.sqrt(weight)[:, None]
+    scale = np.max(np.abs(rows), axis=0)
+    if not np.all(scale > 0):
+        raise FitError(f"{what}: a term has no weight anywhere")
+    terms, _ = optimize.nnls(rows / scale, np.sqrt(weight))
+    terms = terms / scale
+    error = np.log(columns @ terms / power)
+    if not np.all(np.isfinite(error)):
+        raise FitError(f"{what}: the fitted power is zero somewhere")
+    rms = math.sqrt(float(np.sum(weight * error ** 2) / np.sum(weight)))
+    return terms, rms
+
+
 def fit_noise(freq, input_density, c_input, weight=None):
     """Series white, series flicker and parallel white terms from the input-referred noise.
 
@@ -194,21 +209,66 @@ def fit_noise(freq, input_density, c_input, weight=None):
         raise FitError(f"input noise: input capacitance {c_input!r} is not usable")
     weight = _weights(weight, freq.size, "input noise")
 
-    power = density ** 2
     omega = 2 * np.pi * freq
     columns = np.column_stack([np.ones_like(freq), (omega * c_input) ** 2 / freq, (omega * c_input) ** 2])
-    rows = columns / power[:, None] * np.sqrt(weight)[:, None]
-    scale = np.max(np.abs(rows), axis=0)
-    terms, _ = optimize.nnls(rows / scale, np.sqrt(weight))
-    white_parallel, flicker_series, white_series = terms / scale
-
-    fitted = input_noise_power(freq, c_input, white_series, flicker_series, white_parallel)
-    error = np.log(fitted / power)
-    rms = math.sqrt(float(np.sum(weight * error ** 2) / np.sum(weight)))
+    (white_parallel, flicker_series, white_series), rms = _fit_power(freq, density ** 2, columns, weight,
+                                                                     "input noise")
     return {
         "white_series": float(white_series),
         "flicker_series": float(flicker_series),
         "white_parallel": float(white_parallel),
+        "rms_log_error": rms,
+    }
+
+
+def shaper_noise_gain(freq, gain, tau, q, tau_extra, q_extra):
+    """|P - H|, the gain from a noise voltage at the OTA's input to the output.
+
+    Around an ideal OTA that gain is 1 - H for the inverting transfer H, and
+    the OTA's own pair P filters both terms alike.
+    """
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    ota = 1 / (1 + s * tau_extra / q_extra + (s * tau_extra) ** 2)
+    return np.abs(ota - shaper_response(freq, gain, tau, q, tau_extra, q_extra))
+
+
+def shaper_noise_power(freq, shaper, c_shaper, white_ota, flicker_ota, white_series, white_parallel):
+    """Output noise power of the shaper alone, in V^2/Hz, for its transfer terms `shaper`.
+
+    The OTA's white and flicker voltage reach the output through P - H, a
+    white voltage in series with the input through H, and a white current
+    into the summing node through H / (s C), C being the input capacitor.
+    """
+    freq = np.asarray(freq, dtype=float)
+    through_ota = shaper_noise_gain(freq, *shaper) ** 2
+    through_input = np.abs(shaper_response(freq, *shaper)) ** 2
+    omega_c = 2 * np.pi * freq * c_shaper
+    return (through_ota * (white_ota + flicker_ota / freq)
+            + through_input * (white_series + white_parallel / omega_c ** 2))
+
+
+def fit_shaper_noise(freq, output_density, shaper, c_shaper, weight=None):
+    """The four noise terms of the shaper from its own output noise with its input held.
+
+    output_density is in V/sqrt(Hz), shaper holds the fitted (gain, tau, q,
+    tau_extra, q_extra), and the parallel current is referred to c_shaper.
+    """
+    freq, density = _checked(freq, output_density, 6, "shaper noise")
+    if np.any(density < 0):
+        raise FitError("shaper noise: negative density")
+    if not (math.isfinite(c_shaper) and c_shaper > 0):
+        raise FitError(f"shaper noise: input capacitance {c_shaper!r} is not usable")
+    weight = _weights(weight, freq.size, "shaper noise")
+
+    terms = np.eye(4)
+    columns = np.column_stack([shaper_noise_power(freq, shaper, c_shaper, *row) for row in terms])
+    (white_ota, flicker_ota, white_series, white_parallel), rms = _fit_power(freq, density ** 2, columns, weight,
+                                                                             "shaper noise")
+    return {
+        "white_ota": float(white_ota),
+        "flicker_ota": float(flicker_ota),
+        "white_shaper_series": float(white_series),
+        "white_shaper_parallel": float(white_parallel),
         "rms_log_error": rms,
     }
 

@@ -86,6 +86,33 @@ def test_noise_series_terms_follow_the_input_capacitance():
     assert result["white_series"] == pytest.approx(NOISE["white_series"] / 4, rel=0.01)
 
 
+SHAPER_NOISE = {"white_ota": (18e-9) ** 2, "flicker_ota": 1e-10, "white_shaper_series": (50e-9) ** 2,
+                "white_shaper_parallel": (200e-15) ** 2}
+SHAPER_TERMS = [SHAPER[name] for name in ("gain", "tau", "q", "tau_extra", "q_extra")]
+
+
+def shaper_noise_data(**terms):
+    values = dict(SHAPER_NOISE, **terms)
+    return np.sqrt(model_fit.shaper_noise_power(FREQ, SHAPER_TERMS, 1e-12, *values.values()))
+
+
+def test_shaper_noise_recovers_the_four_terms():
+    result = model_fit.fit_shaper_noise(FREQ, shaper_noise_data(), SHAPER_TERMS, 1e-12)
+    for name, value in SHAPER_NOISE.items():
+        assert result[name] == pytest.approx(value, rel=0.01), name
+
+
+def test_shaper_noise_of_the_ota_alone():
+    data = shaper_noise_data(white_shaper_series=0.0, white_shaper_parallel=0.0)
+    result = model_fit.fit_shaper_noise(FREQ, data, SHAPER_TERMS, 1e-12)
+    assert result["white_ota"] == pytest.approx(SHAPER_NOISE["white_ota"], rel=0.01)
+    assert result["white_shaper_parallel"] < 1e-3 * SHAPER_NOISE["white_shaper_parallel"]
+
+
+def test_ota_noise_gain_is_one_below_the_band():
+    assert model_fit.shaper_noise_gain([1.0], *SHAPER_TERMS)[0] == pytest.approx(1.0, rel=1e-4)
+
+
 # bad input
 
 @pytest.mark.parametrize("fit", [model_fit.fit_csa, model_fit.fit_shaper])
@@ -120,6 +147,15 @@ def test_noise_with_nan_or_no_capacitance_fails():
         model_fit.fit_noise(FREQ, noise_data(), 0.0)
     with pytest.raises(FitError):
         model_fit.fit_noise(FREQ, -noise_data(), 1e-12)
+
+
+def test_shaper_noise_with_nan_or_no_capacitance_fails():
+    data = shaper_noise_data()
+    data[7] = np.nan
+    with pytest.raises(FitError):
+        model_fit.fit_shaper_noise(FREQ, data, SHAPER_TERMS, 1e-12)
+    with pytest.raises(FitError):
+        model_fit.fit_shaper_noise(FREQ, shaper_noise_data(), SHAPER_TERMS, -1e-12)
 
 
 # reset
