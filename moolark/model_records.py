@@ -25,7 +25,7 @@ LINEARITY_CHARGES = np.round(np.arange(1, 101) * 0.1, 1) * 1e-15
 INL_FROM = 0.5e-15
 FULL_SCALE = 10e-15
 
-PILEUP_RATES = (10e3, 20e3, 50e3, 100e3, 200e3, 500e3, 1e6)
+PILEUP_RATES = (20e3, 50e3, 100e3, 200e3, 500e3, 1e6)
 PILEUP_HITS = 200
 PILEUP_SEED = 2026
 PILEUP_CHARGE = 2e-15
@@ -70,6 +70,7 @@ def linearity(folder, parameters):
     gain = peaks / LINEARITY_CHARGES * 1e-15 * 1e3
     return {
         "inl_pct": measure.inl_percent(LINEARITY_CHARGES[used], peaks[used], FULL_SCALE),
+        "inl_from_0p1fc_pct": measure.inl_percent(LINEARITY_CHARGES, peaks, FULL_SCALE),
         "peak_10fc_mv": peaks[-1] * 1e3,
         "gain_min_mv_per_fc": float(np.min(gain[used])),
         "gain_max_mv_per_fc": float(np.max(gain[used])),
@@ -90,12 +91,23 @@ cload out 0 0.5p
     freq, (out_noise, _) = measure.read_wrdata(folder / "noise.txt", 2)
     time, out = measure.read_trace(folder / "pulse.txt")
     band = (freq >= 1e3) & (freq <= 100e6)
+    low = freq <= 1e3
+    high = freq >= 100e6
+    shaped = freq >= 10e3
+    top = int(np.argmax(np.where(shaped, out_noise, 0)))
+
+    def enc(part):
+        return measure.enc_electrons(freq[part], out_noise[part], 2e-15, time, out, 200e-9)
+
     return {
-        "enc_e": measure.enc_electrons(freq, out_noise, 2e-15, time, out, 200e-9),
-        "enc_bench_band_e": measure.enc_electrons(freq[band], out_noise[band], 2e-15, time, out, 200e-9),
+        "enc_e": enc(np.ones_like(band)),
+        "enc_bench_band_e": enc(band),
+        "enc_below_1khz_e": enc(low),
+        "enc_above_100mhz_e": enc(high),
         "out_rms_uv": measure.rms_noise(freq, out_noise) * 1e6,
-        "peak_density_nv_rthz": float(np.max(out_noise)) * 1e9,
-        "peak_density_hz": float(freq[int(np.argmax(out_noise))]),
+        "density_1hz_nv_rthz": float(out_noise[0]) * 1e9,
+        "band_peak_density_nv_rthz": float(out_noise[top]) * 1e9,
+        "band_peak_hz": float(freq[top]),
     }
 
 
@@ -125,39 +137,41 @@ def window_minimum(time, out, start, stop):
 
 
 def pileup(folder, parameters):
+    """Mean 2 fC peak against Poisson hit rate, against a lone hit, one transient for each rate.
+
+    The model's CSA has no output swing limit, so above the rate at which the
+    hits' mean current passes the reset's saturation current its output
+    climbs without bound where the transistors' would stop at a rail. That
+    rate is printed as reset_limit_khz.
+    """
     baseline = parameters["baseline"]
-    deck_lines = [header("moolark model record: mean peak against hit rate", parameters)]
-    deck_lines.append(f"ione in0 0 pwl({hit(1e-6, PILEUP_CHARGE)})")
-    deck_lines.append(f"n0 in0 csa0 out0 {model_bench.MODEL_NAME}")
-    deck_lines.append("c0 out0 0 0.5p")
-    body = ["tran 1n 3u", "wrdata single.txt v(out0)"]
-    starts = {}
-    for k, rate in enumerate(PILEUP_RATES, start=1):
-        times = arrivals(rate)
-        starts[rate] = times
-        points = " ".join(hit(t, PILEUP_CHARGE) for t in times)
-        deck_lines.append(f"i{k} in{k} 0 pwl({points})")
-        deck_lines.append(f"n{k} in{k} csa{k} out{k} {model_bench.MODEL_NAME}")
-        deck_lines.append(f"c{k} out{k} 0 0.5p")
-    stop = max(times[-1] for times in starts.values()) + 3e-6
+    card = model_bench.MODEL_NAME
 
-    # one transient for every rate; a 10 ns step keeps the parabola at the peak well inside its error
-    body += [f"tran 10n {stop:.6g} 0 10n"]
-    for k in range(1, len(PILEUP_RATES) + 1):
-        body.append(f"wrdata rate{k}.txt v(out{k})")
-    deck_lines.append(control("\n".join(body)))
-    run_deck(folder, "\n".join(deck_lines))
-
-    time, out = measure.read_trace(folder / "single.txt")
+    lone = [header("moolark model record: a lone 2 fC hit", parameters),
+            f"i0 in 0 pwl({hit(1e-6, PILEUP_CHARGE)})", f"n0 in csa out {card}", "cload out 0 0.5p",
+            control("tran 1n 3u\nwrdata lone.txt v(out)")]
+    run_deck(folder / "lone", "\n".join(lone))
+    time, out = measure.read_trace(folder / "lone" / "lone.txt")
     single = baseline - window_minimum(time, out, 1e-6, 3e-6)
     if single <= 0:
-        raise MeasureError("the single hit gives no pulse")
+        raise MeasureError("the lone hit gives no pulse")
 
-    figures = {"single_peak_mv": single * 1e3}
+    figures = {"single_peak_mv": single * 1e3,
+               "reset_limit_khz": parameters["i_reset"] / PILEUP_CHARGE / 1e3}
     shifts = []
-    for k, rate in enumerate(PILEUP_RATES, start=1):
-        time, out = measure.read_trace(folder / f"rate{k}.txt")
-        peaks = [baseline - window_minimum(time, out, t, t + 600e-9) for t in starts[rate]]
+    for rate in PILEUP_RATES:
+        times = arrivals(rate)
+        points = "\n+ ".join(hit(t, PILEUP_CHARGE) for t in times)
+        stop = times[-1] + 3e-6
+
+        # a 10 ns step keeps the parabola at each peak well inside the figure's last digit
+        deck = [header(f"moolark model record: 2 fC hits at {rate / 1e3:g} kHz", parameters),
+                f"i0 in 0 pwl(\n+ {points})", f"n0 in csa out {card}", "cload out 0 0.5p",
+                control(f"tran 10n {stop:.6g} 0 10n\nwrdata hits.txt v(out)")]
+        where = folder / f"rate_{rate / 1e3:g}khz"
+        run_deck(where, "\n".join(deck))
+        time, out = measure.read_trace(where / "hits.txt")
+        peaks = [baseline - window_minimum(time, out, t, t + 600e-9) for t in times]
         shift = 100 * (np.mean(peaks) - single) / single
         shifts.append(shift)
         figures[f"shift_{rate / 1e3:g}khz_pct"] = shift

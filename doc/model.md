@@ -1,0 +1,108 @@
+# Channel model
+
+`model/moolark_channel.va` is a Verilog-A model of the whole channel after calibration, from the charge at the input to the shaper output, compiled by OpenVAF (`make model` writes `build/model/moolark_channel.osdi`). It is written as the channel's transfer and noise equations with no event functions, so it runs in ngspice's transient, AC and noise analyses alike. Its parameters are fitted at each corner by the `model` bench, which simulates the channel's blocks on transistors at that corner first. Every figure in this document comes from the model unless it says transistors.
+
+## Equations
+
+The CSA turns the collected current into a voltage on an effective feedback capacitance, with a rise pole, a pole-zero pair for the loss of loop gain across the shaper's band, and a reset that discharges it:
+
+| Part | Equation | Parameters |
+|---|---|---|
+| rise and loop loss | i' = i (1 + s tau_zero) / ((1 + s tau_rise)(1 + s tau_pole)) | tau_rise, tau_pole, tau_zero |
+| feedback and reset | cf_eff dv/dt = i' - i_reset tanh(v / v_reset), v_reset = i_reset tau_reset / cf_eff | cf_eff, tau_reset, i_reset |
+| CR-RC pair | H = -G s tau / (1 + s tau/q + s^2 tau^2) | gain, tau_shaper, q_shaper |
+| OTA pair | P = 1 / (1 + s tau_e/q_e + s^2 tau_e^2) | tau_extra, q_extra |
+| output | out = baseline + P (H (v + e_s) + (1 - H) e_ota) | baseline |
+
+For small signals the CSA's transimpedance is tau_reset / cf_eff over (1 + s tau_reset), so cf_eff is the charge gain's inverse and tau_reset the reset's time constant. The reset saturates at i_reset, which a 2 fC pulse already reaches. With q_shaper at 0.5 the CR-RC pair has two equal real poles, and the fitted q of about 0.55 holds the part of the OTA's loading that the second pair does not.
+
+The noise has the three terms of the usual ENC analysis at the CSA input, and the same at the shaper:
+
+| Source | Where it enters | Parameters |
+|---|---|---|
+| series white and flicker, e_w^2 + K_f / f | a voltage across c_input (1 pF, the sensor) | white_series, flicker_series |
+| parallel white | a current at the input | white_parallel |
+| OTA white and flicker | e_ota at the OTA's input, to the output through P (1 - H) | white_ota, flicker_ota |
+| shaper series and parallel | e_s at the shaper input, the parallel current on c_shaper (1 pF, C1) | white_shaper_series, white_shaper_parallel |
+
+The shaper's parallel term is the current noise of its feedback resistor R2, which reaches the output as H / (s C1). Only the products with the capacitances are observed, so the series and parallel terms are referred to c_input and c_shaper as given.
+
+## Fit
+
+The bench (`python3 -m moolark.model_bench`, a command bench in `signoff/moolark.toml`) runs three decks at the corner it is given, with the kit's header and the configuration's netlists:
+
+1. The channel on transistors, with the sensor, the bench drive and the trim search of the other benches. After the search it takes the operating point, the AC transfer to the CSA output and to the shaper output, the output noise at both, and the 2 fC pulse. This is the amplifier's block run, loaded by the shaper as in the channel.
+2. The shaper alone on transistors, fed by its bias cell and driven at the CSA output's DC level, for its transfer and its own output noise. The bench stops if the shaper's baseline here is more than 2 mV from the channel's.
+3. The fitted model in ngspice, with the 2 fC pulse and the output noise.
+
+The CSA and shaper transfers are fitted by least squares on the complex log ratio (scipy), weighted by the channel's response. The noise terms are non-negative least squares on the relative error of the power, weighted by each block's share of the output noise per decade. i_reset comes from the CSA output's decay after the 2 fC pulse. cf_eff is then moved from its small-signal value to the CSA's gain at 2 fC, in two passes of deck 3, because the reset's saturation changes the pulse. The fit code is `moolark/model_fit.py`, with tests on signals of known parameters in `tests/test_model_fit.py`.
+
+The bench prints the model's 2 fC peak, peaking time and ENC beside the transistors', the fitted parameters (every `fit_` figure) and the relative rms error of each fit. `peak_err_pct` is the row model_agreement (at most 3%). The transistors' ENC here is taken like the noise bench's, but with the 2 fC pulse for the gain. The bench exits non-zero when a deck fails or a fit cannot be made.
+
+Results of `make model-run` on 2026-12-25, which ran `signoff sim signoff/moolark.toml model --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 2 --out build/sim_model` (extracted CSA, other cells as schematics, about 45 s a corner on one core):
+
+| Figure | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
+|---|---|---|---|
+| peak at 2 fC, model / transistors (mV) | 29.54 / 29.60 | 29.52 / 29.56 | 28.51 / 28.56 |
+| peak_err_pct | 0.20 | 0.15 | 0.17 |
+| peaking time, model / transistors (ns) | 191.7 / 190.8 | 225.7 / 224.5 | 162.8 / 162.4 |
+| ENC, model / transistors (e-) | 172.2 / 170.1 | 151.3 / 149.7 | 206.0 / 200.8 |
+| trim code | 27 | 42 | 17 |
+| cf_eff (fF) | 64.9 | 67.0 | 64.6 |
+| tau_rise (ns) | 3.14 | 3.27 | 3.12 |
+| tau_pole / tau_zero (ns) | 247 / 197 | 263 / 216 | 222 / 172 |
+| tau_reset (us) | 4.45 | 5.81 | 3.18 |
+| i_reset (nA) | 0.244 | 0.182 | 0.378 |
+| shaper gain, tau (ns), q | 2.85, 154, 0.551 | 2.88, 184, 0.549 | 2.79, 128, 0.556 |
+| OTA pair tau (ns), q | 6.65, 0.477 | 7.31, 0.466 | 6.36, 0.491 |
+| series white (nV/rtHz), flicker at 1 kHz (nV/rtHz) | 8.80, 177 | 8.36, 145 | 9.42, 243 |
+| parallel white (fA/rtHz) | 26.0 | 21.3 | 33.1 |
+| OTA white, flicker at 1 kHz (nV/rtHz) | 18.5, 316 | 17.9, 307 | 19.9, 332 |
+| shaper series (nV/rtHz), parallel (fA/rtHz) | 50.2, 207 | 50.4, 171 | 51.1, 260 |
+| fit error: CSA, shaper, CSA noise, shaper noise (% rms) | 0.54, 0.19, 3.5, 9.5 | 0.31, 0.19, 3.5, 9.9 | 0.70, 0.20, 3.0, 9.3 |
+
+The CSA's parallel term (26 fA/rtHz at typical) is well above the shot noise of the 100 pA leakage (5.7 fA/rtHz), and it has not been split by device here. The shaper's parallel term is close to the 4kT/R noise of its 456 kOhm R2 (190 fA/rtHz at 27 C).
+
+## Records on the model
+
+These run outside CI as make targets, on the parameters that `make model-run` fitted in `build/sim_model` (the target runs the bench first when a corner's parameters are missing). Each writes its figures to `build/model/records/KIND.txt` and prints them. The runs below were made on 2026-12-25 with the parameters in the table above.
+
+### Linearity
+
+`make model-linearity` applies 0.1 to 10 fC in steps of 0.1 fC, 100 channels in one transient, and takes each peak against the baseline. INL is the largest deviation from the least-squares line in % of the fitted full scale (10 fC), over the specification's 0.5 to 10 fC and again from 0.1 fC.
+
+| Corner | INL 0.5 to 10 fC | INL 0.1 to 10 fC | peak at 10 fC | gain over 0.5 to 10 fC |
+|---|---|---|---|---|
+| tt_1v20_27c | 0.16% | 0.23% | 149.6 mV | 14.63 to 14.96 mV/fC |
+| ss_1v08_0c | 0.14% | 0.20% | 149.3 mV | 14.62 to 14.93 mV/fC |
+| ff_1v32_70c | 0.22% | 0.29% | 144.9 mV | 14.11 to 14.49 mV/fC |
+
+The model's only nonlinearity is the reset's saturation, which lets more of a large pulse through and raises the gain with charge by about 2%. This is a miss of the model against the transistors: the transistors' gain also rises with charge inside the amplifier, which the model does not hold, so the model's INL is well under the transistors' (TRANSISTOR_INL). The model is fitted at 2 fC and should not stand in for the linearity bench.
+
+### Noise spectrum
+
+`make model-spectrum` runs the model's output noise from 1 Hz to 1 GHz at 50 points a decade and integrates it against the 2 fC pulse.
+
+| Corner | ENC 1 Hz to 1 GHz | ENC 1 kHz to 100 MHz | below 1 kHz alone | above 100 MHz alone | density at 1 Hz | peak density above 10 kHz |
+|---|---|---|---|---|---|---|
+| tt_1v20_27c | 172.4 e- | 172.0 e- | 11.2 e- | 2.5 e- | 10.0 uV/rtHz | 272 nV/rtHz at 661 kHz |
+| ss_1v08_0c | 151.6 e- | 151.2 e- | 10.9 e- | 2.0 e- | 9.7 uV/rtHz | 259 nV/rtHz at 575 kHz |
+| ff_1v32_70c | 206.2 e- | 205.8 e- | 12.2 e- | 3.1 e- | 10.5 uV/rtHz | 294 nV/rtHz at 794 kHz |
+
+The band of the noise bench (1 kHz to 100 MHz) holds all but 0.4 e- of the ENC. Below 1 kHz the output noise is the OTA's flicker, which passes the shaper with a gain of one and moves the baseline slowly. Note that the fit saw only 1 kHz to 100 MHz, so the spectrum outside it is the fitted terms extended.
+
+### Pile-up
+
+`make model-pileup` sends 200 hits of 2 fC at Poisson times (seed 2026) at each rate, one transient a rate with a 10 ns step, and takes the peak in the 600 ns after each hit against the nominal baseline. The shift is the mean peak's change from a lone hit.
+
+| Corner | 20 kHz | 50 kHz | 100 kHz | 200 kHz | 500 kHz | 1 MHz | reset limit |
+|---|---|---|---|---|---|---|---|
+| tt_1v20_27c | +0.27% | -0.04% | -0.55% | +2.1% | +19% | +50% | 122 kHz |
+| ss_1v08_0c | +0.22% | -0.18% | -0.65% | +4.0% | +24% | +61% | 91 kHz |
+| ff_1v32_70c | +0.32% | +0.03% | -0.56% | +0.22% | +14% | +41% | 189 kHz |
+
+Up to 100 kHz the mean peak stays within 0.7% of a lone hit. A few close pairs raise it at low rates, and the undershoot of the reset's tail lowers it at 100 kHz. The reset limit is the rate at which the hits' mean current reaches the reset's saturation current, i_reset / 2 fC. Above it the model's CSA output climbs for as long as the hits last, and the shaper output's baseline moves with the slope, which is the large shift at 200 kHz and beyond. The transistors' CSA would stop at a rail there instead, so the model says only that the channel cannot take 2 fC hits at that rate. The rate at which the shift first passes 1% is 122 kHz at tt_1v20_27c, 107 kHz at ss_1v08_0c and 211 kHz at ff_1v32_70c.
+
+## Planted fault
+
+`tests/faults/shaper_input_capacitor_size.patch` draws the shaper's input capacitor C1 at the size of its feedback capacitor C2, a slip between two lines of the same schematic. The shaper's gain C1/C2 falls from 3.5 to 1 and R1 C1 from 130 to 37 ns. In the model bench at tt_1v20_27c on a patched copy (2026-12-25) the fitted shaper gain fell from 2.85 to 1.46 and tau_shaper from 154 to 86 ns, the 2 fC peak from 29.6 to 14.3 mV and the ENC from 170 to 225 e- (transistors), with the model still within 0.38% of the transistors' peak. The noise bench gave 226.2 e- there against 171.1 e- on the clean netlists, so the fault fails the enc row, which is its entry in `signoff/moolark.toml`.
