@@ -22,7 +22,6 @@ CHARGE = 2e-15
 T_START = 200e-9
 SENSOR = 1e-12
 SHAPER_INPUT = 1e-12
-TIMEOUT = 1800
 
 # the CSA's gain at 2 fC is taken over this window; two passes settle it, because the reset law moves with it
 GAIN_WINDOW = (250e-9, 600e-9)
@@ -163,12 +162,9 @@ def run_ngspice(folder, deck, done):
     log_path = folder / (Path(deck).stem + ".log")
     try:
         with open(log_path, "w") as log:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                    timeout=TIMEOUT)
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise BenchError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck}: ngspice ran longer than {TIMEOUT} s") from None
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"{deck}: ngspice exited with {result.returncode}, see {log_path}")
@@ -420,8 +416,10 @@ def main():
         sys.stderr.write(f"moolark.model_bench: {err}\n")
         return 1
 
-    print("Figures named _model_ come from the Verilog-A model in ngspice, and every fit_ figure is a model parameter.")
-    print("Figures named _transistor_ come from the transistors, with the CSA as the sign-off run simulates it.")
+    print("peak_model_mv, tpeak_model_ns and enc_model_e are the Verilog-A model's, run in ngspice with the "
+          "parameters fitted here.")
+    print("The _transistor_ figures are the transistors' at the same corner, and every fit_ figure is a model "
+          "parameter.")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -77,7 +77,15 @@ These run outside CI as make targets, on the parameters that `make model-run` fi
 | ss_1v08_0c | 0.14% | 0.20% | 149.3 mV | 14.62 to 14.93 mV/fC |
 | ff_1v32_70c | 0.22% | 0.29% | 144.9 mV | 14.11 to 14.49 mV/fC |
 
-The model's only nonlinearity is the reset's saturation, which lets more of a large pulse through and raises the gain with charge by about 2%. This is a miss of the model against the transistors: the transistors' gain also rises with charge inside the amplifier, which the model does not hold, so the model's INL is well under the transistors' (TRANSISTOR_INL). The model is fitted at 2 fC and should not stand in for the linearity bench.
+The model's only nonlinearity is the reset's saturation, which lets more of a large pulse through and raises the gain with charge by about 2%. This is a miss of the model against the transistors. Their gain also rises with charge inside the amplifier, which the model does not hold, so the model reads the INL low and the 10 fC peak low, most of all at ff_1v32_70c:
+
+| Corner | INL, model / transistors | peak at 10 fC, model / transistors |
+|---|---|---|
+| tt_1v20_27c | 0.16% / 0.33% | 149.6 / 152.3 mV |
+| ss_1v08_0c | 0.14% / 0.18% | 149.3 / 150.4 mV |
+| ff_1v32_70c | 0.22% / 0.60% | 144.9 / 151.1 mV |
+
+The transistors' figures come from the linearity bench (seven charges from 0.5 to 10 fC), `signoff sim signoff/moolark.toml linearity --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 1` of 2026-12-25 on the same netlists. The model is fitted at 2 fC, and its linearity record does not stand in for that bench.
 
 ### Noise spectrum
 
