@@ -113,4 +113,4 @@ Up to 100 kHz the mean peak stays within 0.7% of a lone hit. A few close pairs r
 
 ## Planted fault
 
-`tests/faults/shaper_input_capacitor_size.patch` draws the shaper's input capacitor C1 at the size of its feedback capacitor C2, a slip between two lines of the same schematic. The shaper's gain C1/C2 falls from 3.5 to 1 and R1 C1 from 130 to 37 ns. In the model bench at tt_1v20_27c on a patched copy (2026-12-25) the fitted shaper gain fell from 2.85 to 1.46 and tau_shaper from 154 to 86 ns, the 2 fC peak from 29.6 to 14.3 mV and the ENC from 170 to 225 e- (transistors), with the model still within 0.38% of the transistors' peak. The noise bench gave 226.2 e- there against 171.1 e- on the clean netlists, so the fault fails the enc row, which is its entry in `signoff/moolark.toml`.
+`tests/faults/shaper_input_capacitor_size.patch` draws the shaper's input capacitor C1 at the size of its feedback capacitor C2, a slip between two lines of the same schematic. The shaper's gain C1/C2 falls from 3.5 to 1 and R1 C1 from 130 to 37 ns. In the model bench at tt_1v20_27c on a patched copy (2026-12-25) the fitted shaper gain fell from 2.85 to 1.46 and tau_shaper from 154 to 86 ns, the 2 fC peak from 29.6 to 14.3 mV and the ENC from 170 to 225 e- (transistors), with the model still within 0.38% of the transistors' peak. The noise bench on the patched copy gave 226.2 e- at tt_1v20_27c, 201.6 e- at ss_1v08_0c and 264.5 e- at ff_1v32_70c, so the fault fails the enc row at every corner, which is its entry in `signoff/moolark.toml`. On the clean netlists the same bench gave 171.1 e- at tt_1v20_27c and 203.6 e- at ff_1v32_70c (`signoff sim signoff/moolark.toml noise --corner tt_1v20_27c,ff_1v32_70c --samples 0 -j 1` of 2026-12-25), so at ff_1v32_70c the row is missed without the fault too, since the bias cell's cascode reference resistor went from 60 to 40 kOhm (187.8 e- before, in the same bench on the netlists of the commit before that change).
