@@ -56,6 +56,10 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Outputs undefined before the first clock edge.** Verilator starts every register at zero, and an asynchronous clear does not run unless its signal has an edge, so with EN low from time zero the registered code, `cal` and `cmp_en` came out as zeros, which is not the reset state. Fix: the state is Gray-coded with all zeros as the reset state, and the code, `cal`, `cmp_en` and done are decoded from it; Gray coding keeps the decoded `cmp_en` and done free of glitches.
 
+**Logic bench blind to a code change in RELEASE.** We ran the logic bench on eleven edited copies of the RTL, each a slip a designer could make (one synchroniser stage, CMP_EN also in SETTLE or in RELEASE, the code or the bit count left out of the clear, no settling cycle, `cal` held through RELEASE, the comparator's sense inverted, the search on the rising edge, the falling-edge registers cleared by EN itself). It caught ten. The eleventh kept the trial bit in the RELEASE cycle, so the DAC went to the final code plus one LSB while the switches opened and came back at DONE, with the right final code. Fix: the bench checks that the code stays put once `cal` falls, and finds 3124 failures on that copy.
+
+**Trim loop model with the wrong step.** The first cut of the logic bench drew the slope of VS against the code from 5 to 7 mV a code, near the step of the string in the plan (7.5 mV at 1.32 V, design review finding 5) and not the 2.5 mV string that was built. The dac_step bench gives 2.37 to 2.47 mV over the three sign-off corners (schematic DAC). The bench now draws 2.0 to 2.8 mV. The search's result depends only on where the threshold falls between codes, so no verdict changed.
+
 ## Measurement code
 
 **Least squares in coulombs.** `inl_percent` gave 91% because numpy's solver dropped the 1e-15 charge column as rank-deficient. The format test caught it; the fit now runs in units of full scale.
@@ -90,14 +94,12 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Linearity bench out of time at ff_1v32_70c.** Once the CSA was extracted, the linearity bench at ff_1v32_70c ran for more than 30 minutes and gave no value in the sign-off run, which then failed. Each transient took about 290 s there against about 70 s at 1 ns steps, on a copy of the same deck. Fix: the pulse, linearity and noise benches step at 1 ns instead of 0.2 ns, which moves the 8 and 10 fC peaks at ff_1v32_70c by 0.2%.
 
-**INL at the fast crossing with wcs passives.** `make crossings` gave an INL of 1.10% at ff_1v32_70c_wcs against the specification's 1.0%. The gain rises with charge there, from 12.6 mV/fC at 0.5 fC to 14.5 mV/fC at 10 fC, and by 8% at ff_1v08_70c, against 1.7 to 2.7% at the other crossings. Edited copies of that crossing's linearity deck, with the reset's hold current moved by a bench current, gave 1.02% with 10 nA less hold and 1.22% with 20 nA more. The reset's linear region takes a share, but most of the expansion stays with the lower hold, which points at the amplifier's own gain, lowest where its output and the nMOS cascode stack sit lowest. Fix: none yet. The case stands in the pending list with its figure.
+**INL at the fast crossing with wcs passives.** `make crossings` gave an INL of 1.10% at ff_1v32_70c_wcs against the specification's 1.0%. The gain rose with charge there, from 12.6 mV/fC at 0.5 fC to 14.5 mV/fC at 10 fC. An operating point at that crossing showed the nMOS cascode in its linear region, with the CSA output at 0.288 V and the input drain at 0.201 V, so the loop gain rose as the output rose with a hit. Edited copies of the linearity deck confirmed it: 10 nA less reset hold gave 1.02%, while a bench current of 0.5 or 1 uA pulled from the cascode gate gave 0.62% and 0.58%. Fix: the cascode reference resistor in the bias cell went from 60k to 55k. At 40k the input nMOS's drain fell to 0.11 V and the ENC at ff_1v32_70c rose to 203.6 e- (extracted CSA), and at 50k the ENC at the ff_1v08_70c crossing was 199.0 e-. At 55k the INL at ff_1v32_70c_wcs is 0.86% and the ENC 189.7 e- at ff_1v32_70c and 193.3 e- at ff_1v08_70c (signoff sim, one corner each, 2026-12-25, extracted CSA).
 
 ## Datasheet studies
 
-These notes come from the study and plot runs of 2026-12-25 (`make studies` and `make plots`, extracted CSA), made after the bias cell's cascode reference resistor Rcn went from 60 to 40 kOhm.
-
-**Gain lost with the 40 kOhm cascode reference.** With Rcn at 40 kOhm the 2 fC peak of the pulse bench fell from 31.9 to 29.6 mV at tt_1v20_27c and from 30.1 to 28.6 mV at ff_1v32_70c, and the ENC rose from 159.7 to 171.1 e- at tt_1v20_27c and from 187.8 to 203.6 e- at ff_1v32_70c, above the specification's 200 e-. The channel's 2 fC peak at typical is 29.7 mV, below the 30 mV of the typical function row. At ff_1v32_70c the channel is ready 9.5 us after DONE instead of 1.29 us. The 60 kOhm figures come from the same benches on a copy of the bias netlist with Rcn at 60 kOhm, which match the sign-off run made before the change. Fix: none yet; the rows stand in the pending list.
+These notes come from the study and plot runs of 2026-12-25 (`make studies` and `make plots`, extracted CSA).
 
 **Pile-up bench lost its times.** The first pile-up deck computed the measurement window of each hit train from the period after the transient had run. Vectors made by `let` belong to the plot that is current, so the period, made in the plot before the transient, was not visible in the new one and every measure failed. Fix: the times are computed before `tran` and carried in `set` variables.
 
-**make plots stopped at a missed row.** `signoff sim` exits 1 when a row misses at any corner, so the first `make plots` stopped after the noise bench, whose ENC misses at ff_1v32_70c, and drew nothing. Fix: the plot and study rules keep a run that has written its figures and print the end of its log, and a run that wrote nothing still fails, as does a plot whose files are missing.
+**make plots stopped at a missed row.** `signoff sim` exits 1 when a row misses at any corner, so the first `make plots` stopped after the noise bench, whose ENC missed at ff_1v32_70c with the cascode reference resistor then at 40k, and drew nothing. Fix: the plot and study rules keep a run that has written its figures and print the end of its log, and a run that wrote nothing still fails, as does a plot whose files are missing.
