@@ -62,40 +62,40 @@ When the switches open, VREF has settled (its filter is bypassed while `cal` is 
 
 | Corner | Ready after DONE | Baseline error at DONE + 1 us, % of the 2 fC peak | At DONE + 5 us, % |
 |---|---|---|---|
-| tt_1v20_27c | 0.28 us | 0.62 | -0.17 |
-| ss_1v08_0c | 0.38 us | -0.63 | -0.16 |
-| ff_1v32_70c | 9.50 us | 4.30 | -2.72 |
+| tt_1v20_27c | 0 (ready at DONE) | 0.20 | -0.13 |
+| ss_1v08_0c | 0.38 us | -0.54 | -0.11 |
+| ff_1v32_70c | 6.54 us | 2.52 | -1.21 |
 
-These come from the channel bench of run P. At ff_1v32_70c the channel is ready only 9.5 us after DONE. In the sign-off run SO, with Rcn at 60 kOhm, it was ready 1.29 us after DONE at ff_1v32_70c, 0.50 us at ss_1v08_0c and at DONE at tt_1v20_27c. @@AB
+These come from the channel bench of run P. At ff_1v32_70c the baseline overshoots and then crosses back through its settled level, so a hit reads within 1% only 6.5 us after DONE. What remains there is the reset's own settling after the switches open, which the design notes describe under After DONE. In the sign-off run SO, made with Rcn at 60 kOhm, the channel was ready 1.29 us after DONE at ff_1v32_70c and 0.50 us at ss_1v08_0c, so the bias change has lengthened the wait at ff_1v32_70c. The design review asks for a channel ready at DONE, and this stands in the project's list of open items.
 
 ## Electrical characteristics
 
-The table holds the specification's rows. Minimum and maximum are over the three corners, and typical is tt_1v20_27c. The figures of run P were taken with the bias as it now stands. The two rows that run P does not cover come from the last sign-off run (SO), made before the bias cell's cascode reference resistor Rcn went from 60 to 40 kOhm, and will change with the next sign-off run. Every figure comes from a simulation with the CSA as its extracted layout and the shaper, bias, DAC and comparator as schematics.
+The table holds the specification's rows. Minimum and maximum are over the three corners, and typical is tt_1v20_27c. Runs P and S were made with the bias as it now stands. The mismatch row comes from the last sign-off run (SO), made before the bias cell's cascode reference resistor Rcn went from 60 to 55 kOhm, and will change with the next sign-off run. Every figure comes from a simulation with the CSA as its extracted layout and the shaper, bias, DAC and comparator as schematics.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Run |
 |---|---|---|---|---|---|---|---|
-| ENC | 1 pF, 100 pA, .noise | 150.4 | 171.1 | 203.6 | e- rms | at most 200 (stretch 120); missed at ff_1v32_70c | P, noise |
-| peaking time | 2 fC | 162.4 | 190.8 | 224.5 | ns | 150 to 260 | P, pulse |
-| 2 fC peak at OUT | pulse bench, trim by .op search | 28.6 | 29.6 | 29.6 | mV | | P, pulse |
-| INL | 0.5 to 10 fC, of full scale | 0.18 | 0.33 | 0.60 | % | at most 1.0 | P, linearity |
-| amplifier phase margin | 0.5, 1 and 2 pF | 100.6 | 117.2 | 154.9 | deg | at least 55 | P, stability |
-| shaper phase margin | | 101.6 | 101.6 | 102.0 | deg | at least 55 | P, stability |
-| shared node to target | after calibration, settled | 1.1 | 4.9 | 11.7 | mV | at most 25 (stretch 10); stretch missed at ff_1v32_70c | P, channel |
+| ENC | 1 pF, 100 pA, .noise | 145.4 | 161.0 | 189.7 | e- rms | at most 200 (stretch 120, not met) | P, noise |
+| peaking time | 2 fC | 162.5 | 191.0 | 224.5 | ns | 150 to 260 | P, pulse |
+| 2 fC peak at OUT | pulse bench, trim by .op search | 30.2 | 31.7 | 31.7 | mV | | P, pulse |
+| INL | 0.5 to 10 fC, of full scale | 0.09 | 0.18 | 0.61 | % | at most 1.0 | P, linearity |
+| amplifier phase margin | 0.5, 1 and 2 pF | 99.1 | 112.4 | 159.6 | deg | at least 55 | P, stability |
+| shaper phase margin | | 101.6 | 101.6 | 102.1 | deg | at least 55 | P, stability |
+| shared node to target | after calibration, settled | 0.96 | 3.9 | 12.3 | mV | at most 25 (stretch 10, missed at ff_1v32_70c) | P, channel |
 | shared node to target, mismatch | 10 samples at tt_1v20_27c | 3.0 | | 9.1 | mV | at most 25 | SO, channel |
 | calibration time | EN to DONE | 10 | 10 | 10 | cycles | at most 12 | P, channel |
 | comparator clock edges after DONE | | 0 | 0 | 0 | | 0 | P, channel |
-| 2 fC peak after calibration | channel with its logic | 28.5 | 29.7 | 29.7 | mV | at least 25; 30 to 60 at tt_1v20_27c, missed | P, channel |
-| supply power | after calibration | 86.0 | 105.6 | 127.2 | uW | at most 120 at tt_1v20_27c | P, channel |
-| pseudo-resistor | | 1.21 | 1.21 | 1.35 | GOhm | at least 1 | SO, pseudo |
-| model agreement | 2 fC peak, model against transistors | | | | % | at most 3; the model is not built | |
+| 2 fC peak after calibration | channel with its logic | 30.3 | 31.8 | 31.8 | mV | at least 25, and 30 to 60 at tt_1v20_27c | P, channel |
+| supply power | after calibration | 87.1 | 106.9 | 128.4 | uW | at most 120 at tt_1v20_27c | P, channel |
+| pseudo-resistor | | 1.21 | 1.21 | 1.34 | GOhm | at least 1 | S, pseudo |
+| model agreement | 2 fC peak, model against transistors | | | | % | at most 3 | not in these runs |
 
-Two rows are missed with the present bias. The ENC at ff_1v32_70c is 203.6 e- and the 2 fC peak at typical is 29.7 mV against the 30 mV that the specification asks for. Both follow from the change of Rcn. With Rcn at 60 kOhm (the same benches on a copy of the bias netlist, run on 2026-12-25) the ENC is 187.8 e- at ff_1v32_70c and 159.7 e- at tt_1v20_27c, and the 2 fC peak of the pulse bench 31.9 mV at tt_1v20_27c and 30.1 mV at ff_1v32_70c. With 40 kOhm the gain falls by about 7% at every corner and the ENC rises with it. The sign-off run SO met both rows.
+Every row of the specification that these runs cover is met. The stretch goals are not: the ENC is above 120 e- at every corner, and the shared node is 12.3 mV from its target at ff_1v32_70c against the stretch goal of 10 mV. The model's agreement with the transistors is judged by the model bench in the sign-off run, which is not among the runs of this page. The power is limited at typical only, and at ff_1v32_70c it is 128.4 uW, mostly because the supply is 10% higher.
 
-The 1 fC gain of the noise bench is 14.7 mV/fC at tt_1v20_27c, 14.7 at ss_1v08_0c and 14.1 at ff_1v32_70c. The best-fit slope over 0.5 to 10 fC (linearity bench) is 15.3, 15.1 and 15.2 mV/fC, because the peak rises slightly faster than the charge. The baseline of OUT sits at 0.548 V at tt_1v20_27c, 0.495 V at ss_1v08_0c and 0.602 V at ff_1v32_70c.
+The 1 fC gain of the noise bench is 15.7 mV/fC at tt_1v20_27c, 15.3 at ss_1v08_0c and 14.8 at ff_1v32_70c. The best-fit slope over 0.5 to 10 fC (linearity bench) is 16.1, 15.5 and 16.2 mV/fC, because the peak rises slightly faster than the charge. The baseline of OUT sits at 0.548 V at tt_1v20_27c, 0.495 V at ss_1v08_0c and 0.602 V at ff_1v32_70c.
 
 ## Figures for a photon-counting pixel
 
-These figures answer what a pixel designer asks of the channel beside the specification's rows. Each comes from a study bench in signoff/moolark.toml, run on the extracted CSA with the bias as it now stands (cascode reference resistor of 40 kOhm), at the three corners. The runs are listed at the end of this page.
+These figures answer what a pixel designer asks of the channel beside the specification's rows. Each comes from a study bench in signoff/moolark.toml, run on the extracted CSA with the bias as it now stands (cascode reference resistor Rcn of 55 kOhm), at the three corners. The runs are listed at the end of this page.
 
 ### Return to baseline and pile-up
 
@@ -103,19 +103,19 @@ After a hit the CSA output returns at the reset's saturation current, and the sh
 
 | Corner | OUT within 1% of a 2 fC peak, after 2 fC | after 10 fC | CSA output within 1 mV, after 2 fC | after 10 fC |
 |---|---|---|---|---|
-| tt_1v20_27c | 12.9 us | 33.4 us | 17.4 us | 37.6 us |
-| ss_1v08_0c | 16.3 us | 44.5 us | 23.0 us | 50.8 us |
-| ff_1v32_70c | 9.6 us | 22.5 us | 12.0 us | 24.7 us |
+| tt_1v20_27c | 12.6 us | 32.8 us | 16.9 us | 37.0 us |
+| ss_1v08_0c | 16.1 us | 44.2 us | 22.7 us | 50.4 us |
+| ff_1v32_70c | 9.3 us | 22.1 us | 11.8 us | 24.4 us |
 
 The pileup bench (run S) sends trains of eight 2 fC hits at a steady rate (20, 50, 100, 200 and 500 kHz) and reads the eighth peak from the quiet baseline, as a fixed threshold would see it, against the first peak of the slowest train, which has nothing before it. The peak falls at high rates because each hit lands in the undershoot of the ones before. The rate at which it first falls by 1% is interpolated between the sweep points (python3 -m moolark.post pileup).
 
 | Corner | 8th peak against a lone hit at 50 kHz | at 100 kHz | at 200 kHz | Rate for a 1% shift |
 |---|---|---|---|---|
-| tt_1v20_27c | -0.16% | -1.7% | -5.2% | 77 kHz |
-| ss_1v08_0c | -0.47% | -2.9% | -5.2% | 61 kHz |
-| ff_1v32_70c | -0.02% | -0.55% | -2.9% | 119 kHz |
+| tt_1v20_27c | -0.14% | -1.7% | -5.8% | 78 kHz |
+| ss_1v08_0c | -0.45% | -3.0% | -5.9% | 61 kHz |
+| ff_1v32_70c | -0.01% | -0.28% | -1.6% | 153 kHz |
 
-Note that these are regular trains of eight hits. With random arrival at the same mean rate each hit is moved by an amount that depends on how close the hits before it came, and such trains were not simulated on the transistor channel.
+Note that these are regular trains of eight hits. Hits that arrive at random, at the same mean rate, were not simulated on the transistor channel. The channel model's record of pile-up (Channel model, section Pile-up) sends 200 hits at Poisson times through the Verilog-A model and gives the rate for a 1% shift of the mean peak as 122 kHz at tt_1v20_27c, 107 kHz at ss_1v08_0c and 211 kHz at ff_1v32_70c. That figure comes from the model, not the transistors.
 
 ### Sensor leakage
 
@@ -135,11 +135,11 @@ The noise bench was run at 0.5, 1 and 2 pF (run S). The gain is the 1 fC peak at
 
 | Corner | Gain at 0.5 / 1 / 2 pF, mV/fC | ENC at 0.5 / 1 / 2 pF, e- rms | ENC slope, e-/pF |
 |---|---|---|---|
-| tt_1v20_27c | 16.2 / 14.7 / 12.4 | 127 / 171 / 268 | 95 |
-| ss_1v08_0c | 15.9 / 14.7 / 12.9 | 114 / 150 / 232 | 79 |
-| ff_1v32_70c | 16.1 / 14.1 / 11.3 | 147 / 204 / 324 | 118 |
+| tt_1v20_27c | 17.0 / 15.7 / 13.7 | 121 / 161 / 251 | 87 |
+| ss_1v08_0c | 16.3 / 15.3 / 13.6 | 111 / 145 / 223 | 75 |
+| ff_1v32_70c | 16.7 / 14.8 / 12.1 | 139 / 190 / 299 | 107 |
 
-The CSA's share of the output noise power grows from 61 to 67% at 0.5 pF to 86% at 2 pF, as expected for series noise, while the shaper's resistors and OTA make up most of the rest. Note that the ENC at ff_1v32_70c with 1 pF is 203.6 e-, above the specification's 200 e- (see the electrical characteristics).
+The CSA's share of the output noise power grows from 60 to 66% at 0.5 pF to 86 to 87% at 2 pF, as expected for series noise, while the shaper's resistors and OTA make up most of the rest. The gain falls with the sensor capacitance because the amplifier's loop gain in band falls with it (at ff_1v32_70c with 2 pF the CSA loop gain at 1 MHz is 1.8 dB, stability bench of run P). With 2 pF the ENC is above 200 e- at every corner. The specification's limit applies to the 1 pF sensor.
 
 ### Power of each block after calibration
 
@@ -147,15 +147,15 @@ The power bench (run S) feeds each block from its own supply, trims the channel,
 
 | Block | tt_1v20_27c, uW | ss_1v08_0c, uW | ff_1v32_70c, uW |
 |---|---|---|---|
-| CSA core | 53.1 | 44.6 | 61.1 |
+| CSA core | 54.4 | 45.6 | 62.3 |
 | shaper | 22.1 | 16.4 | 28.3 |
 | bias | 16.8 | 13.5 | 20.5 |
 | trim DAC string | 13.3 | 10.3 | 16.6 |
 | comparator, latch cleared | 0.0008 | 0.0001 | 0.028 |
-| kit gates | 0.0019 | 0.0001 | 0.054 |
-| total | 105.3 | 84.7 | 126.5 |
+| kit gates | 0.0018 | 0.0002 | 0.054 |
+| total | 106.5 | 85.7 | 127.8 |
 
-The specification limits the power to 120 uW at typical only. At ff_1v32_70c the channel draws 126.5 uW, mostly because the supply is 10% higher.
+The total is within 1% of the channel bench's power (106.9 uW at tt_1v20_27c), which also counts the logic's pin buffers and averages over another window.
 
 ## Plots
 
@@ -175,8 +175,8 @@ Every run below was made on 2026-12-25 at the three corners tt_1v20_27c, ss_1v08
 
 | Run | Command | Design |
 |---|---|---|
-| P | `make plots`, which runs `signoff sim signoff/moolark.toml BENCH --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 2 --out build/plots/BENCH` for the pulse, linearity, noise, stability and channel benches | bias with Rcn at 40 kOhm |
-| S | `make studies`, which runs the same command into build/studies/BENCH for the baseline_return, pileup, leakage and power benches, and the noise bench with `--at cdet=0.5p,1p,2p` into build/studies/noise_cdet | bias with Rcn at 40 kOhm |
-| SO | the sign-off run, `signoff run signoff/moolark.toml` (as `make signoff` runs it), with 10 mismatch samples at tt_1v20_27c for the shared-node row | bias with Rcn at 60 kOhm, before the change |
+| P | `make plots`, which runs `signoff sim signoff/moolark.toml BENCH --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 2 --out build/plots/BENCH` for the pulse, linearity, noise, stability and channel benches | bias with Rcn at 55 kOhm |
+| S | `make studies`, which runs the same command into build/studies/BENCH for the baseline_return, pileup, leakage, power and pseudo benches, and the noise bench with `--at cdet=0.5p,1p,2p` into build/studies/noise_cdet | bias with Rcn at 55 kOhm |
+| SO | the sign-off run, `signoff run signoff/moolark.toml` (as `make signoff` runs it), with 10 mismatch samples at tt_1v20_27c for the shared-node row | bias with Rcn at 60 kOhm, before the change to 55 kOhm |
 
 The runs' folders are not kept in the project. `make plots` and `make studies` remake them, and a run that is already there is not repeated.
