@@ -1,6 +1,6 @@
 # Moolark channel datasheet
 
-Moolark is one readout channel for a hybrid-pixel X-ray chip on IHP SG13G2: a charge-sensitive amplifier (CSA) with a 50 fF feedback capacitor, followed by a CR-RC shaper that peaks about 200 ns after a hit. It runs from one 1.2 V supply on sg13_lv devices and is built for a 1 pF sensor that collects electrons, with 100 pA of leakage. At enable the channel trims its own amplifier. A 6-bit successive-approximation search sets the DC level of the CSA's pMOS input so that the shared source node VS of the two inputs sits at its target, and the channel then raises DONE and accepts charge. OUT is a negative-going pulse of about 15 mV/fC from a baseline near 0.55 V.
+Moolark is one readout channel for a hybrid-pixel X-ray chip on IHP SG13G2: a charge-sensitive amplifier (CSA) with a 50 fF feedback capacitor, followed by a CR-RC shaper that peaks about 200 ns after a hit. It runs from one 1.2 V supply on sg13_lv devices and is built for a 1 pF sensor that collects electrons, with 100 pA of leakage. At enable the channel trims its own amplifier. A 6-bit successive-approximation search sets the DC level of the CSA's pMOS input so that the shared source node VS of the two inputs sits at its target, and the channel then raises DONE and accepts charge. OUT is a negative-going pulse of about 16 mV/fC from a baseline near 0.55 V.
 
 The CSA core is drawn (23,248 um²) and every figure below that comes from a simulation of the channel uses its extracted layout. The shaper, bias, trim DAC and comparator are schematics, and the calibration logic (rtl/moolark_cal.sv) runs inside ngspice through d_cosim and Verilator. Each figure names its run, and the runs are listed with their commands at the end of this page.
 
@@ -66,11 +66,11 @@ When the switches open, VREF has settled (its filter is bypassed while `cal` is 
 | ss_1v08_0c | 0.38 us | -0.54 | -0.11 |
 | ff_1v32_70c | 6.54 us | 2.52 | -1.21 |
 
-These come from the channel bench of run P. At ff_1v32_70c the baseline overshoots and then crosses back through its settled level, so a hit reads within 1% only 6.5 us after DONE. What remains there is the reset's own settling after the switches open, which the design notes describe under After DONE. In the sign-off run SO, made with Rcn at 60 kOhm, the channel was ready 1.29 us after DONE at ff_1v32_70c and 0.50 us at ss_1v08_0c, so the bias change has lengthened the wait at ff_1v32_70c. The design review asks for a channel ready at DONE, and this stands in the project's list of open items.
+These come from the channel bench of run P. At ff_1v32_70c the baseline overshoots and then crosses back through its settled level, so a hit reads within 1% only 6.5 us after DONE. What remains there is the reset's own settling after the switches open, which the design notes describe under After DONE. In the sign-off run SO, made while the bias cell's cascode reference resistor Rcn was 60 kOhm (it is now 55 kOhm), the channel was ready 1.29 us after DONE at ff_1v32_70c and 0.50 us at ss_1v08_0c, so the bias change has lengthened the wait at ff_1v32_70c. The design review asks for a channel ready at DONE, and this stands in the project's list of open items.
 
 ## Electrical characteristics
 
-The table holds the specification's rows. Minimum and maximum are over the three corners, and typical is tt_1v20_27c. Runs P and S were made with the bias as it now stands. The mismatch row comes from the last sign-off run (SO), made before the bias cell's cascode reference resistor Rcn went from 60 to 55 kOhm, and will change with the next sign-off run. Every figure comes from a simulation with the CSA as its extracted layout and the shaper, bias, DAC and comparator as schematics.
+The table holds the specification's rows. Minimum and maximum are over the three corners, and typical is tt_1v20_27c. Runs P and S were made with the bias as it now stands. The mismatch row comes from the last sign-off run (SO), made before Rcn went from 60 to 55 kOhm, and will change with the next sign-off run. Every figure comes from a simulation with the CSA as its extracted layout and the shaper, bias, DAC and comparator as schematics.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Run |
 |---|---|---|---|---|---|---|---|
@@ -89,7 +89,7 @@ The table holds the specification's rows. Minimum and maximum are over the three
 | pseudo-resistor | | 1.21 | 1.21 | 1.34 | GOhm | at least 1 | S, pseudo |
 | model agreement | 2 fC peak, model against transistors | | | | % | at most 3 | not in these runs |
 
-Every row of the specification that these runs cover is met. The stretch goals are not: the ENC is above 120 e- at every corner, and the shared node is 12.3 mV from its target at ff_1v32_70c against the stretch goal of 10 mV. The model's agreement with the transistors is judged by the model bench in the sign-off run, which is not among the runs of this page. The power is limited at typical only, and at ff_1v32_70c it is 128.4 uW, mostly because the supply is 10% higher.
+Every row of the specification that these runs cover is met. The stretch goals are not: the ENC is above 120 e- at every corner, and the shared node is 12.3 mV from its target at ff_1v32_70c against the stretch goal of 10 mV. The model's agreement with the transistors is judged by the model bench in the sign-off run, which is not among the runs of this page. The power is limited at typical only. At ff_1v32_70c it is 128.4 uW, with the supply 10% higher and the supply current 9% higher than at typical.
 
 The 1 fC gain of the noise bench is 15.7 mV/fC at tt_1v20_27c, 15.3 at ss_1v08_0c and 14.8 at ff_1v32_70c. The best-fit slope over 0.5 to 10 fC (linearity bench) is 16.1, 15.5 and 16.2 mV/fC, because the peak rises slightly faster than the charge. The baseline of OUT sits at 0.548 V at tt_1v20_27c, 0.495 V at ss_1v08_0c and 0.602 V at ff_1v32_70c.
 
@@ -123,11 +123,11 @@ The reset carries the sensor's leakage and the input nMOS's gate current in its 
 
 | Corner | 2 fC reads within 1% up to | Reading at 300 pA against 100 pA | Reading breaks down between |
 |---|---|---|---|
-| tt_1v20_27c | 254 pA | +1.3% | 0.5 and 0.7 nA |
-| ss_1v08_0c | 247 pA | +1.4% | 0.3 and 0.5 nA |
-| ff_1v32_70c | 202 pA | +2.0% | 0.7 and 1 nA |
+| tt_1v20_27c | 289 pA | +1.1% | 0.5 and 0.7 nA |
+| ss_1v08_0c | 279 pA | +1.1% | 0.3 and 0.5 nA |
+| ff_1v32_70c | 174 pA | +2.7% | 0.7 and 1 nA |
 
-The reading rises with leakage because the reset's drain-source voltage grows and the CSA output rests higher. A pixel whose sensor leaks more than about 200 pA therefore reads more than 1% high, and above a few hundred pA the channel does not work.
+The reading rises with leakage. We put this down to the reset's drain-source voltage, which grows with its current and lifts the CSA output's rest level, although the bench does not print that level. A pixel whose sensor leaks more than about 170 pA can therefore read more than 1% high, and above 0.3 to 0.7 nA, depending on the corner, the channel does not work.
 
 ### Gain and ENC against the sensor capacitance
 
@@ -175,7 +175,7 @@ Every run below was made on 2026-12-25 at the three corners tt_1v20_27c, ss_1v08
 
 | Run | Command | Design |
 |---|---|---|
-| P | `make plots`, which runs `signoff sim signoff/moolark.toml BENCH --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 2 --out build/plots/BENCH` for the pulse, linearity, noise, stability and channel benches | bias with Rcn at 55 kOhm |
+| P | `make plots`, which runs `signoff sim signoff/moolark.toml BENCH --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j N --out build/plots/BENCH` for the pulse, linearity, noise, stability and channel benches (N is SIGNOFF_JOBS, 2 by default and 1 in these runs) | bias with Rcn at 55 kOhm |
 | S | `make studies`, which runs the same command into build/studies/BENCH for the baseline_return, pileup, leakage, power and pseudo benches, and the noise bench with `--at cdet=0.5p,1p,2p` into build/studies/noise_cdet | bias with Rcn at 55 kOhm |
 | SO | the sign-off run, `signoff run signoff/moolark.toml` (as `make signoff` runs it), with 10 mismatch samples at tt_1v20_27c for the shared-node row | bias with Rcn at 60 kOhm, before the change to 55 kOhm |
 
