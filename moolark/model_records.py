@@ -47,6 +47,9 @@ def control(body):
 
 def run_deck(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
+
+    # ngspice starts more than one OSDI thread unless told otherwise
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "record.sp").write_text(text)
     model_bench.run_ngspice(folder, "record.sp", "record_done")
 

@@ -51,6 +51,7 @@ def run(tmp_path_factory):
     compiled = subprocess.run([openvaf, str(SOURCE), "-o", str(osdi)], capture_output=True, text=True)
     assert compiled.returncode == 0 and osdi.is_file(), compiled.stdout + compiled.stderr
 
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "model_card.spice").write_text(model_bench.model_card(PARAMETERS))
     (folder / "test.sp").write_text(DECK.format(name=model_bench.MODEL_NAME, osdi=osdi))
     model_bench.run_ngspice(folder, "test.sp", "test_done")

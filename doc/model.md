@@ -39,33 +39,35 @@ The CSA and shaper transfers are fitted by least squares on the complex log rati
 
 The bench prints the model's 2 fC peak, peaking time and ENC beside the transistors', the fitted parameters (every `fit_` figure) and the relative rms error of each fit. `peak_err_pct` is the row model_agreement (at most 3%). The transistors' ENC here is taken like the noise bench's, but with the 2 fC pulse for the gain. The bench exits non-zero when a deck fails or a fit cannot be made.
 
-Results of `make model-run` on 2026-12-25, which ran `signoff sim signoff/moolark.toml model --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 2 --out build/sim_model` (extracted CSA, other cells as schematics, about 45 s a corner on one core):
+Results of `make model-run` on 2026-12-25, which ran `signoff sim signoff/moolark.toml model --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 2 --out build/sim_model` (extracted CSA, other cells as schematics, about 50 s a corner on one core):
 
 | Figure | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|
-| peak at 2 fC, model / transistors (mV) | 29.54 / 29.60 | 29.52 / 29.56 | 28.51 / 28.56 |
-| peak_err_pct | 0.20 | 0.15 | 0.17 |
-| peaking time, model / transistors (ns) | 191.7 / 190.8 | 225.7 / 224.5 | 162.8 / 162.4 |
-| ENC, model / transistors (e-) | 172.2 / 170.1 | 151.3 / 149.7 | 206.0 / 200.8 |
-| trim code | 27 | 42 | 17 |
-| cf_eff (fF) | 64.9 | 67.0 | 64.6 |
-| tau_rise (ns) | 3.14 | 3.27 | 3.12 |
-| tau_pole / tau_zero (ns) | 247 / 197 | 263 / 216 | 222 / 172 |
-| tau_reset (us) | 4.45 | 5.81 | 3.18 |
-| i_reset (nA) | 0.244 | 0.182 | 0.378 |
+| peak at 2 fC, model / transistors (mV) | 31.58 / 31.65 | 30.60 / 30.65 | 30.21 / 30.23 |
+| peak_err_pct | 0.24 | 0.16 | 0.06 |
+| peaking time, model / transistors (ns) | 192.1 / 191.0 | 225.8 / 224.5 | 162.6 / 162.5 |
+| ENC, model / transistors (e-) | 161.9 / 160.1 | 146.2 / 144.8 | 192.8 / 186.1 |
+| trim code | 30 | 45 | 19 |
+| cf_eff (fF) | 61.0 | 64.9 | 61.5 |
+| tau_rise (ns) | 3.25 | 3.34 | 3.21 |
+| tau_pole / tau_zero (ns) | 229 / 183 | 253 / 208 | 206 / 161 |
+| tau_reset (us) | 4.17 | 5.61 | 3.06 |
+| i_reset (nA) | 0.260 | 0.188 | 0.413 |
 | shaper gain, tau (ns), q | 2.85, 154, 0.551 | 2.88, 184, 0.549 | 2.79, 128, 0.556 |
 | OTA pair tau (ns), q | 6.65, 0.477 | 7.31, 0.466 | 6.36, 0.491 |
-| series white (nV/rtHz), flicker at 1 kHz (nV/rtHz) | 8.80, 177 | 8.36, 145 | 9.42, 243 |
-| parallel white (fA/rtHz) | 26.0 | 21.3 | 33.1 |
-| OTA white, flicker at 1 kHz (nV/rtHz) | 18.5, 316 | 17.9, 307 | 19.9, 332 |
+| series white (nV/rtHz), flicker at 1 kHz (nV/rtHz) | 8.31, 164 | 8.02, 142 | 8.87, 221 |
+| parallel white (fA/rtHz) | 24.7 | 21.0 | 30.9 |
+| OTA white, flicker at 1 kHz (nV/rtHz) | 18.6, 316 | 17.9, 307 | 19.9, 332 |
 | shaper series (nV/rtHz), parallel (fA/rtHz) | 50.2, 207 | 50.4, 171 | 51.1, 260 |
-| fit error: CSA, shaper, CSA noise, shaper noise (% rms) | 0.54, 0.19, 3.5, 9.5 | 0.31, 0.19, 3.5, 9.9 | 0.70, 0.20, 3.0, 9.3 |
+| fit error: CSA, shaper, CSA noise, shaper noise (% rms) | 0.32, 0.19, 3.2, 9.5 | 0.21, 0.19, 3.2, 9.9 | 0.47, 0.20, 2.7, 9.3 |
 
-The CSA's parallel term (26 fA/rtHz at typical) is well above the shot noise of the 100 pA leakage (5.7 fA/rtHz), and it has not been split by device here. The shaper's parallel term is close to the 4kT/R noise of its 456 kOhm R2 (190 fA/rtHz at 27 C).
+The model's ENC is within 1.1% of the transistors' at tt_1v20_27c and ss_1v08_0c and 3.6% above it at ff_1v32_70c (enc_err_pct, which is printed but is no row). At that corner the CSA's gain at 2 fC is 3.1% above its small-signal gain (fit_charge_gain_above_small_signal_pct), against -0.2% at the other two, and that accounts for most of the gap. The transistors' ENC divides their small-signal output noise by the larger 2 fC peak, while the model's noise terms are referred to its input and follow its own gain when cf_eff is moved.
+
+The CSA's parallel term (25 fA/rtHz at typical) is well above the shot noise of the 100 pA leakage (5.7 fA/rtHz), and it has not been split by device here. The shaper's parallel term is close to the 4kT/R noise of its 456 kOhm R2 (190 fA/rtHz at 27 C).
 
 ## Records on the model
 
-These run outside CI as make targets, on the parameters that `make model-run` fitted in `build/sim_model` (the target runs the bench first when a corner's parameters are missing). Each writes its figures to `build/model/records/KIND.txt` and prints them. The runs below were made on 2026-12-25 with the parameters in the table above.
+These run outside CI as make targets, on the parameters that `make model-run` fitted in `build/sim_model` (the target runs the bench first when a corner's parameters are missing). Each writes its figures to `build/model/records/KIND.txt` and prints them. The figures below come from `make model-linearity model-spectrum model-pileup` of 2026-12-25, with the parameters in the table above (about 70 s for the three records, one ngspice thread at a time).
 
 ### Linearity
 
@@ -73,19 +75,19 @@ These run outside CI as make targets, on the parameters that `make model-run` fi
 
 | Corner | INL 0.5 to 10 fC | INL 0.1 to 10 fC | peak at 10 fC | gain over 0.5 to 10 fC |
 |---|---|---|---|---|
-| tt_1v20_27c | 0.16% | 0.23% | 149.6 mV | 14.63 to 14.96 mV/fC |
-| ss_1v08_0c | 0.14% | 0.20% | 149.3 mV | 14.62 to 14.93 mV/fC |
-| ff_1v32_70c | 0.22% | 0.29% | 144.9 mV | 14.11 to 14.49 mV/fC |
+| tt_1v20_27c | 0.17% | 0.24% | 160.1 mV | 15.63 to 16.01 mV/fC |
+| ss_1v08_0c | 0.14% | 0.20% | 154.8 mV | 15.15 to 15.48 mV/fC |
+| ff_1v32_70c | 0.23% | 0.30% | 153.7 mV | 14.96 to 15.37 mV/fC |
 
-The model's only nonlinearity is the reset's saturation, which lets more of a large pulse through and raises the gain with charge by about 2%. This is a miss of the model against the transistors. Their gain also rises with charge inside the amplifier, which the model does not hold, so the model reads the INL low and the 10 fC peak low, most of all at ff_1v32_70c:
+The model's only nonlinearity is the reset's saturation, which lets more of a large pulse through and raises the gain with charge by 2 to 3%. At tt_1v20_27c and ss_1v08_0c that is close to what the transistors do, and the model's INL and 10 fC peak agree with theirs to within 0.05 points and 0.7%. At ff_1v32_70c the transistors' gain rises with charge inside the amplifier as well, from 14.7 mV/fC at 0.5 fC to 16.1 mV/fC at 10 fC, which the model does not hold. There the model reads the INL at less than half the transistors' figure and the 10 fC peak 4.7% low, which is a miss of the model:
 
 | Corner | INL, model / transistors | peak at 10 fC, model / transistors |
 |---|---|---|
-| tt_1v20_27c | 0.16% / 0.33% | 149.6 / 152.3 mV |
-| ss_1v08_0c | 0.14% / 0.18% | 149.3 / 150.4 mV |
-| ff_1v32_70c | 0.22% / 0.60% | 144.9 / 151.1 mV |
+| tt_1v20_27c | 0.17% / 0.18% | 160.1 / 161.2 mV |
+| ss_1v08_0c | 0.14% / 0.09% | 154.8 / 154.9 mV |
+| ff_1v32_70c | 0.23% / 0.61% | 153.7 / 161.2 mV |
 
-The transistors' figures come from the linearity bench (seven charges from 0.5 to 10 fC), `signoff sim signoff/moolark.toml linearity --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 1` of 2026-12-25 on the same netlists. The model is fitted at 2 fC, and its linearity record does not stand in for that bench.
+The transistors' figures come from the linearity bench (seven charges from 0.5 to 10 fC), `signoff sim signoff/moolark.toml linearity --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 2 --out build/sim_lin` of 2026-12-25 on the same netlists (about 3 minutes a corner on one core). The model is fitted at 2 fC, and its linearity record does not stand in for that bench.
 
 ### Noise spectrum
 
@@ -93,9 +95,9 @@ The transistors' figures come from the linearity bench (seven charges from 0.5 t
 
 | Corner | ENC 1 Hz to 1 GHz | ENC 1 kHz to 100 MHz | below 1 kHz alone | above 100 MHz alone | density at 1 Hz | peak density above 10 kHz |
 |---|---|---|---|---|---|---|
-| tt_1v20_27c | 172.4 e- | 172.0 e- | 11.2 e- | 2.5 e- | 10.0 uV/rtHz | 272 nV/rtHz at 661 kHz |
-| ss_1v08_0c | 151.6 e- | 151.2 e- | 10.9 e- | 2.0 e- | 9.7 uV/rtHz | 259 nV/rtHz at 575 kHz |
-| ff_1v32_70c | 206.2 e- | 205.8 e- | 12.2 e- | 3.1 e- | 10.5 uV/rtHz | 294 nV/rtHz at 794 kHz |
+| tt_1v20_27c | 162.1 e- | 161.8 e- | 10.5 e- | 2.3 e- | 10.0 uV/rtHz | 275 nV/rtHz at 661 kHz |
+| ss_1v08_0c | 146.4 e- | 146.0 e- | 10.5 e- | 1.9 e- | 9.7 uV/rtHz | 260 nV/rtHz at 550 kHz |
+| ff_1v32_70c | 193.0 e- | 192.6 e- | 11.5 e- | 2.9 e- | 10.5 uV/rtHz | 291 nV/rtHz at 794 kHz |
 
 The band of the noise bench (1 kHz to 100 MHz) holds all but 0.4 e- of the ENC. Below 1 kHz the output noise is the OTA's flicker, which passes the shaper with a gain of one and moves the baseline slowly. Note that the fit saw only 1 kHz to 100 MHz, so the spectrum outside it is the fitted terms extended.
 
@@ -105,12 +107,12 @@ The band of the noise bench (1 kHz to 100 MHz) holds all but 0.4 e- of the ENC. 
 
 | Corner | 20 kHz | 50 kHz | 100 kHz | 200 kHz | 500 kHz | 1 MHz | reset limit |
 |---|---|---|---|---|---|---|---|
-| tt_1v20_27c | +0.27% | -0.04% | -0.55% | +2.1% | +19% | +50% | 122 kHz |
-| ss_1v08_0c | +0.22% | -0.18% | -0.65% | +4.0% | +24% | +61% | 91 kHz |
-| ff_1v32_70c | +0.32% | +0.03% | -0.56% | +0.22% | +14% | +41% | 189 kHz |
+| tt_1v20_27c | +0.28% | -0.05% | -0.58% | +1.8% | +19% | +50% | 130 kHz |
+| ss_1v08_0c | +0.23% | -0.18% | -0.67% | +3.9% | +24% | +60% | 94 kHz |
+| ff_1v32_70c | +0.33% | +0.04% | -0.59% | +0.10% | +13% | +40% | 207 kHz |
 
-Up to 100 kHz the mean peak stays within 0.7% of a lone hit. A few close pairs raise it at low rates, and the undershoot of the reset's tail lowers it at 100 kHz. The reset limit is the rate at which the hits' mean current reaches the reset's saturation current, i_reset / 2 fC. Above it the model's CSA output climbs for as long as the hits last, and the shaper output's baseline moves with the slope, which is the large shift at 200 kHz and beyond. The transistors' CSA would stop at a rail there instead, so the model says only that the channel cannot take 2 fC hits at that rate. The rate at which the shift first passes 1% is 122 kHz at tt_1v20_27c, 107 kHz at ss_1v08_0c and 211 kHz at ff_1v32_70c.
+Up to 100 kHz the mean peak stays within 0.7% of a lone hit. A few close pairs raise it at low rates, and the undershoot of the reset's tail lowers it at 100 kHz. The reset limit is the rate at which the hits' mean current reaches the reset's saturation current, i_reset / 2 fC. Above it the model's CSA output climbs for as long as the hits last, and the shaper output's baseline moves with the slope, which is the large shift at 200 kHz and beyond. The transistors' CSA would stop at a rail there instead, so the model says only that the channel cannot take 2 fC hits at that rate. The rate at which the shift first passes 1% is 127 kHz at tt_1v20_27c, 108 kHz at ss_1v08_0c and 213 kHz at ff_1v32_70c.
 
 ## Planted fault
 
-`tests/faults/shaper_input_capacitor_size.patch` draws the shaper's input capacitor C1 at the size of its feedback capacitor C2, a slip between two lines of the same schematic. The shaper's gain C1/C2 falls from 3.5 to 1 and R1 C1 from 130 to 37 ns. In the model bench at tt_1v20_27c on a patched copy (2026-12-25) the fitted shaper gain fell from 2.85 to 1.46 and tau_shaper from 154 to 86 ns, the 2 fC peak from 29.6 to 14.3 mV and the ENC from 170 to 225 e- (transistors), with the model still within 0.38% of the transistors' peak. The noise bench on the patched copy gave 226.2 e- at tt_1v20_27c, 201.6 e- at ss_1v08_0c and 264.5 e- at ff_1v32_70c, so the fault fails the enc row at every corner, which is its entry in `signoff/moolark.toml`. On the clean netlists the same bench gave 171.1 e- at tt_1v20_27c and 203.6 e- at ff_1v32_70c (`signoff sim signoff/moolark.toml noise --corner tt_1v20_27c,ff_1v32_70c --samples 0 -j 1` of 2026-12-25), so at ff_1v32_70c the row is missed without the fault too, since the bias cell's cascode reference resistor went from 60 to 40 kOhm (187.8 e- before, in the same bench on the netlists of the commit before that change).
+`tests/faults/shaper_input_capacitor_size.patch` draws the shaper's input capacitor C1 at the size of its feedback capacitor C2, a slip between two lines of the same schematic. The shaper's gain C1/C2 falls from 3.5 to 1 and R1 C1 from 130 to 37 ns. In the model bench at tt_1v20_27c on a patched copy (2026-12-25) the fitted shaper gain fell from 2.85 to 1.46 and tau_shaper from 154 to 86 ns, the 2 fC peak from 31.7 to 15.3 mV and the ENC from 160 to 212 e- (transistors). The model followed the faulty shaper to within 0.30% of the transistors' peak, so the bench's own row, model_agreement, is met, and the fault shows in its fitted figures. The noise bench on the patched copy gave 212.4 e- at tt_1v20_27c, 194.4 e- at ss_1v08_0c and 248.0 e- at ff_1v32_70c (`signoff sim signoff/moolark.toml noise --corner C --samples 0`, one corner a run, 2026-12-25). The fault therefore fails the enc row at tt_1v20_27c and ff_1v32_70c, which is its entry in `signoff/moolark.toml`. Note that at ss_1v08_0c the patched channel meets the row. On the clean netlists the same bench gave 161.0 e- at tt_1v20_27c and 189.7 e- at ff_1v32_70c (`signoff sim signoff/moolark.toml noise --corner ff_1v32_70c --samples 0 --out build/sim_noise_ff` and the same at tt_1v20_27c, 2026-12-25), so without the fault the row is met at both.
