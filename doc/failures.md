@@ -64,6 +64,14 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Least squares in coulombs.** `inl_percent` gave 91% because numpy's solver dropped the 1e-15 charge column as rank-deficient. The format test caught it; the fit now runs in units of full scale.
 
+## Channel model
+
+**Shaper noise nodes silent in the model.** With OpenVAF and ngspice, `ddt()` of a node that holds no charge of its own gave no response in a .noise analysis, so the model's ENC came out 160.2 e- against 170.1 e- on transistors at tt. Fix: the CR-RC pair is written so that its input enters without `ddt()`, and tests/test_model_va.py checks the model's transfer and noise against the fit's equations.
+
+**One noise fit for the whole channel.** The first fit used the channel's noise referred to its input and left 25% rms error, because the shaper's own noise does not refer to the input that way. Fix: a separate run of the shaper with its bias cell, with its own noise terms. With OTA white and flicker alone the shaper's noise still came out up to a third low between 50 kHz and 1 MHz. Adding the series and parallel terms of R1 and R2 brought the error to 9.5% rms.
+
+**Model records on several threads.** The record decks and the model test ran ngspice with its default thread count. Fix: each deck folder gets a `.spiceinit` with one thread. The figures did not change.
+
 ## Review repairs and the drawn core
 
 **Shaper baseline still settling at done.** The channel bench showed the shaper output 5.0 mV off its final baseline 1 us after done, and 1.5 mV off after 5 us (schematic CSA). OUT follows VREF at DC, and VREF was still charging from enable through the bias cell's 500 kOhm filter into 5 pF, a 3.3 us time constant. Fix: the filter is bypassed while `cal` is high (a CMOS switch in the bias cell, which now takes CAL and CAL_N). The baseline at done + 1 us fell to 0.13 mV.
