@@ -155,6 +155,13 @@ def peak_amplitude(time, out, t_start):
     return abs(value)
 
 
+def gain_mv_per_fc(time, out, charge, t_start):
+    """Peak amplitude per unit charge, in mV/fC."""
+    if not math.isfinite(charge) or charge == 0:
+        raise MeasureError(f"charge {charge!r} is not usable")
+    return peak_amplitude(time, out, t_start) / abs(charge) * 1e-12
+
+
 # noise
 
 def rms_noise(freq, density):
@@ -215,6 +222,35 @@ def inl_percent(charges, peaks, full_scale_charge=10e-15):
         raise MeasureError("the fitted full-scale amplitude is zero")
     worst = np.max(np.abs(peaks - (slope * x + offset)))
     return 100 * worst / abs(full_scale)
+
+
+# sweep limits (leakage, hit rate)
+
+def sweep_limit(swept, readings, reference, tolerance=0.01):
+    """Swept value at which the reading first moves more than `tolerance` from its value at `reference`.
+
+    The sweep must rise and include the reference point. The crossing is
+    interpolated linearly between the last point within tolerance and the
+    first outside it; a sweep that never leaves the tolerance has no limit.
+    """
+    swept, readings = _pair(swept, readings, 2, "sweep and readings differ in length",
+                            "a sweep needs at least two points", "sweep holds a value that is not finite")
+    if np.any(np.diff(swept) <= 0):
+        raise MeasureError("the swept value does not rise")
+    matches = np.flatnonzero(np.isclose(swept, reference, rtol=1e-6, atol=0))
+    if matches.size == 0:
+        raise MeasureError(f"no sweep point at the reference {reference:g}")
+    first = int(matches[0])
+    if readings[first] == 0:
+        raise MeasureError("the reading at the reference is zero")
+
+    error = np.abs(readings / readings[first] - 1)
+    outside = np.flatnonzero(error[first + 1:] > tolerance)
+    if outside.size == 0:
+        raise MeasureError(f"every reading up to {swept[-1]:g} lies within {100 * tolerance:g}%")
+    k = first + 1 + int(outside[0])
+    fraction = (tolerance - error[k - 1]) / (error[k] - error[k - 1])
+    return float(swept[k - 1] + fraction * (swept[k] - swept[k - 1]))
 
 
 # per-device noise listing
