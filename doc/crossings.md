@@ -33,53 +33,64 @@ It also holds the mismatch rows of `make mismatch` and `make cmp-offset` (see Mi
 `make crossings` runs each bench at the six crossings, one bench after the other:
 
 ```
-signoff sim crossings/moolark_crossings.toml BENCH --corner ss_1v32_0c,ff_1v08_70c,tt_1v20_27c_wcs,tt_1v20_27c_bcs,ss_1v08_0c_bcs,ff_1v32_70c_wcs --samples 0 -j 3 --out build/crossings/BENCH
+signoff sim crossings/moolark_crossings.toml BENCH --corner ss_1v32_0c,ff_1v08_70c,tt_1v20_27c_wcs,tt_1v20_27c_bcs,ss_1v08_0c_bcs,ff_1v32_70c_wcs --samples 0 -j 4 --out build/crossings/BENCH
 ```
 
 for BENCH in pseudo, csa_droop, shaper_loop, dac_step, cmp, stability, pulse, noise, linearity and channel, and then writes `build/crossings/table.md` with signoff's tables and one table of every row at every crossing (`python3 -m moolark.summary corners`). It goes on past a bench that misses and fails at the end, naming the benches that missed.
 
 ## Results
 
-All figures are from `make crossings SIGNOFF_JOBS=3` of 2026-12-25, on the extracted CSA with the other cells as schematics. signoff's status column reads "met on the schematic" in these runs, because the shaper, bias, DAC and comparator have no layout. The run took 4261 s and ended with `crossings missed or failed in: linearity channel`. The pulse, linearity and noise benches then stepped at 0.2 ns; they now step at 1 ns, which moved the 8 and 10 fC peaks at ff_1v32_70c by 0.2% in a check on a copy of the linearity deck, and the crossings were not rerun after that change.
+All figures are from `make crossings SIGNOFF_JOBS=4` of 2026-12-25, on the extracted CSA with the other cells as schematics and the bias cell's cascode reference at 55k. signoff's status column reads "met on the schematic" in these runs, because the shaper, bias, DAC and comparator have no layout. The run took 2770 s and ended with `crossings missed or failed in: channel`, for the two typical-only rows explained below. Every row of the specification is met at every crossing.
 
 | Row | Limit | ss_1v32_0c | ff_1v08_70c | tt_1v20_27c_wcs | tt_1v20_27c_bcs | ss_1v08_0c_bcs | ff_1v32_70c_wcs |
 |---|---|---|---|---|---|---|---|
-| trim_range (channel), code | 4 to 59 | 31 | 31 | 33 | 29 | 42 | 24 |
-| trim_range_op (.op search), code | 4 to 59 | 31 | 31 | 33 | 29 | 42 | 24 |
-| enc, e- | at most 200 | 147.9 | 189.7 | 156.7 | 165.6 | 152.8 | 181.0 |
-| enc_stretch, e- (stretch) | at most 120 | 147.9, missed | 189.7, missed | 156.7, missed | 165.6, missed | 152.8, missed | 181.0, missed |
-| peaking_time, ns | 150 to 260 | 216.9 | 167.0 | 220.6 | 163.6 | 166.7 | 217.7 |
-| peaking_time_2p, ns | 150 to 260 | 228.3 | 175.9 | 232.2 | 173.6 | 176.9 | 226.8 |
-| inl, % | at most 1.0 | 0.139 | 0.531 | 0.170 | 0.177 | 0.096 | **1.100, missed** |
-| headroom_input, V | at least 0.1 | 0.281 | 0.237 | 0.269 | 0.244 | 0.201 | 0.311 |
-| headroom_cascode, V | at least 0.1 | 0.281 | 0.227 | 0.225 | 0.269 | 0.143 | 0.368 |
-| pm_amplifier 0.5 pF, deg | at least 55 | 97.8 | 111.4 | 98.9 | 104.7 | 104.5 | 107.6 |
-| pm_amplifier 1 pF, deg | at least 55 | 106.4 | 128.2 | 108.1 | 117.3 | 117.0 | 121.0 |
-| pm_amplifier 2 pF, deg | at least 55 | 121.7 | 158.8 | 124.9 | 140.1 | 138.3 | 155.6 |
-| pm_shaper, deg | at least 55 | 100.2 | 103.4 | 100.9 | 102.3 | 103.3 | 100.8 |
-| shared_node, mV | at most 25 | 2.42 | 10.44 | 3.76 | 3.11 | 0.75 | 13.35 |
-| shared_node_stretch, mV (stretch) | at most 10 | 2.42 | 10.44, missed | 3.76 | 3.11 | 0.75 | 13.35, missed |
+| trim_range (channel), code | 4 to 59 | 30 | 30 | 32 | 28 | 41 | 23 |
+| trim_range_op (.op search), code | 4 to 59 | 30 | 30 | 32 | 28 | 41 | 23 |
+| enc, e- | at most 200 | 148.1 | 193.3 | 157.2 | 167.3 | 154.0 | 180.2 |
+| enc_stretch, e- (stretch) | at most 120 | 148.1, missed | 193.3, missed | 157.2, missed | 167.3, missed | 154.0, missed | 180.2, missed |
+| peaking_time, ns | 150 to 260 | 216.9 | 166.9 | 220.6 | 163.6 | 166.6 | 218.2 |
+| peaking_time_2p, ns | 150 to 260 | 228.4 | 175.6 | 232.2 | 173.4 | 176.7 | 228.0 |
+| inl, % | at most 1.0 | 0.142 | 0.532 | 0.174 | 0.208 | 0.125 | 0.856 |
+| headroom_input, V | at least 0.1 | 0.283 | 0.239 | 0.271 | 0.245 | 0.202 | 0.313 |
+| headroom_cascode, V | at least 0.1 | 0.281 | 0.229 | 0.225 | 0.270 | 0.144 | 0.367 |
+| pm_amplifier 0.5 pF, deg | at least 55 | 97.9 | 112.0 | 99.1 | 105.3 | 105.0 | 105.7 |
+| pm_amplifier 1 pF, deg | at least 55 | 106.5 | 129.4 | 108.3 | 118.3 | 117.7 | 118.2 |
+| pm_amplifier 2 pF, deg | at least 55 | 122.0 | 157.2 | 125.3 | 142.1 | 139.9 | 146.9 |
+| pm_shaper, deg | at least 55 | 100.1 | 103.4 | 100.9 | 102.3 | 103.2 | 100.7 |
+| shared_node, mV | at most 25 | 2.62 | 10.89 | 4.03 | 3.55 | 1.17 | 13.85 |
+| shared_node_stretch, mV (stretch) | at most 10 | 2.62 | 10.89, missed | 4.03 | 3.55 | 1.17 | 13.85, missed |
 | calibration_cycles | at most 12 | 10 | 10 | 10 | 10 | 10 | 10 |
 | comparator_stopped, edges | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| function, mV | at least 25 | 31.4 | 29.6 | 30.6 | 33.3 | 33.7 | 26.1 |
-| pseudo_resistor, GOhm | at least 1 | 1.074 | 1.614 | 1.206 | 1.212 | 1.296 | 1.346 |
-| csa_droop, mV | -1 to 1 | -0.008 | -0.013 | -0.008 | -0.014 | -0.014 | -0.007 |
+| function, mV | at least 25 | 31.3 | 29.0 | 30.4 | 32.9 | 33.4 | 26.9 |
+| pseudo_resistor, GOhm | at least 1 | 1.074 | 1.611 | 1.205 | 1.211 | 1.296 | 1.343 |
+| csa_droop, mV | -1 to 1 | -0.008 | -0.013 | -0.008 | -0.014 | -0.014 | -0.008 |
 | dac_settling, LSB | at most 0.25 | 2.7e-5 | 2.2e-5 | 2.0e-5 | 1.7e-5 | 1.4e-5 | 3.0e-5 |
 | cmp_decides (four rows) | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | cmp_delay, ns | at most 500 | 27.3 | 9.2 | 9.6 | 10.0 | 11.0 | 18.7 |
 | shaper_loop_margin, deg | at least 55 | 103.5 | 108.0 | 104.5 | 106.8 | 107.0 | 105.0 |
 
-Two locked rows hold at typical only, because the specification gives them there: power and function_typical. signoff's `--corner` puts every row at the corners it names, so it judged them at the crossings too and reported the channel bench as missing both at ff_1v32_70c_wcs (130.2 uW against 120, and 26.1 mV against 30 to 60). These are not misses of the specification. The power at the crossings is 116.3, 98.5, 107.7, 106.7, 86.6 and 130.2 uW in the order of the table.
+Two locked rows hold at typical only, because the specification gives them there: power and function_typical. signoff's `--corner` puts every row at the corners it names, so it judged them at the crossings too and reported the channel bench as missing both at ff_1v32_70c_wcs (129.7 uW against 120, and 26.9 mV against 30 to 60). These are not misses of the specification. The power at the crossings is 115.8, 98.2, 107.3, 106.4, 86.2 and 129.7 uW in the order of the table.
 
-### The one miss
+### The INL at the fast crossing with wcs passives
 
-INL at ff_1v32_70c_wcs is 1.10% of full scale against the specification's 1.0%. The 2 fC amplitude is also lowest there (26.1 mV in the channel, 21.6 mV with 2 pF in the pulse bench). The peaks of that run (`peaks.txt`) give a gain that rises with charge, from 12.6 mV/fC at 0.5 fC to 14.5 mV/fC at 10 fC, so the nonlinearity is an expansion, not clipping. The gain rises with charge at every corner, but by 1.7 to 2.7% at the other crossings against 8% at ff_1v08_70c and 15% here. Two causes were candidates. The reset works in its linear region for small hits and saturates for large ones, and at the fast corners its time constant is shortest while the wcs passives lengthen the peaking time. The CSA output also sits lowest here (0.29 V, set by the input nMOS's VGS), so the nMOS cascode stack below it has the least room, and its output resistance and the loop gain rise as the output rises with a hit. To tell them apart we ran edited copies of this crossing's linearity deck (1 ns steps, with a bench current at the reset's hold node as in the reset_trade bench) on 2026-12-25. The INL was 1.02% with the hold current 10 nA lower, 1.10% as built (the same as with 0.2 ns steps) and 1.22% with it 20 nA higher. The reset is therefore part of the cause, but with the lower hold the gain still rises by 14% from 0.5 to 10 fC, so most of the expansion comes from the amplifier itself. This crossing is not mended in this issue and stands in the pending list with its figure. At the sign-off corner ff_1v32_70c (bcs passives) the INL is 0.69% in the sign-off run of 2026-12-25.
+The first run of the crossings, with the cascode reference at 60k, gave an INL of 1.10% at ff_1v32_70c_wcs, over the specification's 1.0%. The gain rose with charge there from 12.6 to 14.5 mV/fC between 0.5 and 10 fC, against 1.7 to 2.7% at most other crossings. An operating point at that crossing showed why. The CSA output sits lowest there (0.29 V, set by the input nMOS's VGS), and the input drain sat at 0.20 V, which left the nMOS cascode 0.09 V and put it in its linear region. As the output rose with a hit the cascode's output resistance and the loop gain rose with it.
+
+We ran edited copies of this crossing's linearity deck first. 10 nA less reset hold gave 1.02%, so the reset was only a small part of it. A bench current of 0.5 or 1 uA pulled from the cascode gate gave 0.62% and 0.58%, which confirmed the cascode. The fix lowers the cascode reference resistor in the bias cell, which sets the input drain. It trades the cascode's room against the input device's, so we ran the noise bench at the fast corners and the linearity bench at this crossing for three values (single-corner `signoff sim` runs of 2026-12-25, extracted CSA):
+
+| Cascode reference | INL at ff_1v32_70c_wcs | ENC at ff_1v32_70c | ENC at ff_1v08_70c |
+|---|---|---|---|
+| 60k (first cut) | 1.10% | 187.8 e- | 189.7 e- |
+| 40k | not run | 203.6 e-, missed | not run |
+| 50k | 0.69% | 192.5 e- | 199.0 e- |
+| 55k (taken) | 0.86% | 189.7 e- | 193.3 e- |
+
+At 40k the input drain fell to 0.11 V at ff and the input nMOS lost transconductance, so the ENC broke the specification's 200 e-. We took 55k, which leaves 0.14% of INL margin at this crossing and 6.7 e- of ENC margin at ff_1v08_70c.
 
 ### Close to a limit
 
-The ENC at ff_1v08_70c is 189.7 e-, 10.3 e- under 200, on the extracted CSA. The shared-node error at the fast crossings (10.4 and 13.4 mV) is mostly the settled shift from the pMOS gate current (8.2 and 8.1 pA in the pseudo bench) through the pseudo-resistor. The pMOS cascode keeps 0.143 V at the 10 fC peak at ss_1v08_0c_bcs, the least of any crossing, against 0.1 V.
+The ENC at ff_1v08_70c is 193.3 e-, 6.7 e- under 200, on the extracted CSA. The INL at ff_1v32_70c_wcs is 0.86% against 1.0%. The shared-node error at the fast crossings (10.9 and 13.9 mV) is mostly the settled shift from the pMOS gate current (8.2 and 8.0 pA in the pseudo bench) through the pseudo-resistor. The pMOS cascode keeps 0.144 V at the 10 fC peak at ss_1v08_0c_bcs, the least of any crossing, against 0.1 V.
 
-The trim code spans 24 to 42 over the crossings. Before the DAC string was hung from the pMOS replica, the same crossings gave 7 to 60.
+The trim code spans 23 to 41 over the crossings. Before the DAC string was hung from the pMOS replica, the same crossings gave 7 to 60.
 
 ### Other figures
 
@@ -87,34 +98,35 @@ Printed by the same runs, with no row:
 
 | Figure | ss_1v32_0c | ff_1v08_70c | tt_1v20_27c_wcs | tt_1v20_27c_bcs | ss_1v08_0c_bcs | ff_1v32_70c_wcs |
 |---|---|---|---|---|---|---|
-| baseline error at DONE + 1 us, % of the 2 fC peak | 0.07 | 1.53 | 0.17 | 0.39 | -0.21 | 2.44 |
-| baseline error at DONE + 5 us, % | -0.03 | -0.38 | -0.12 | -0.05 | -0.06 | -0.69 |
-| time from DONE until the baseline stays within 1%, us | 0 | 1.34 | 0 | 0 | 0 | 1.82 |
+| baseline error at DONE + 1 us, % of the 2 fC peak | -0.05 | 1.72 | 0.07 | 0.33 | -0.12 | 3.05 |
+| baseline error at DONE + 5 us, % | -0.08 | -0.52 | -0.18 | -0.10 | -0.03 | -0.84 |
+| time from DONE until the baseline stays within 1%, us | 0 | 1.56 | 0 | 0 | 0 | 2.00 |
 | comparator offset, 0.85 V / 1.2 V common mode, mV | 0.118 / 0.139 | 0.119 / 0.440 | 0.139 / 0.180 | 0.119 / 0.159 | 0.119 / 0.179 | 0.118 / 0.119 |
 | comparator idle current, 0.85 V / 1.2 V, nA | 0.33 / 0.33 | 18.4 / 18.6 | 0.81 / 0.77 | 0.81 / 0.77 | 0.26 / 0.15 | 21.4 / 21.6 |
-| pMOS gate current, pA | 1.36 | 8.21 | 3.14 | 3.16 | 1.41 | 8.05 |
-| 2 fC amplitude with 2 pF (pulse bench), mV | 27.9 | 24.2 | 27.0 | 28.3 | 28.8 | 21.6 |
+| pMOS gate current, pA | 1.35 | 8.17 | 3.11 | 3.13 | 1.40 | 8.00 |
+| 2 fC amplitude with 2 pF (pulse bench), mV | 27.9 | 23.7 | 26.8 | 27.8 | 28.4 | 22.6 |
+| amplifier loop gain at 1 MHz with 2 pF, dB | 7.2 | 1.2 | 6.4 | 4.4 | 4.8 | 2.2 |
 
 The comparator's hysteresis is one step of the finest ramp (0.02 mV) at every crossing.
 
 ## Run times
 
-| Bench | Six crossings, three at a time |
+| Bench | Six crossings, four at a time |
 |---|---|
-| pseudo | 51 s |
-| csa_droop | 107 s |
+| pseudo | 83 s |
+| csa_droop | 256 s |
 | shaper_loop | 2 s |
-| dac_step | 87 s |
-| cmp | 378 s |
-| stability | 536 s |
-| pulse | 396 s |
-| noise | 542 s |
-| linearity | 1291 s |
-| channel | 871 s |
-| make crossings | 4261 s |
+| dac_step | 104 s |
+| cmp | 386 s |
+| stability | 343 s |
+| pulse | 264 s |
+| noise | 121 s |
+| linearity | 765 s |
+| channel | 446 s |
+| make crossings | 2770 s |
 
-The machine also ran `make mismatch` with four cores during this run.
+The machine also ran other work on four cores during this run.
 
 ## Not run
 
-The crossings run no mismatch, except the channel at ff_1v08_70c in `make mismatch`. The model, logic and flow rows have no bench yet and were not run. The study benches (noise_breakdown, reset_trade) were not run at the crossings.
+The crossings run no mismatch, except the channel at ff_1v08_70c in `make mismatch`, whose record predates the cascode reference at 55k. The logic and flow benches have no corners and the model bench runs at the sign-off corners only, so none of them ran here. The study benches (noise_breakdown, reset_trade and the datasheet's studies) were not run at the crossings.
