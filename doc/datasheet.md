@@ -115,7 +115,7 @@ The pileup bench (run S) sends trains of eight 2 fC hits at a steady rate (20, 5
 | ss_1v08_0c | -0.45% | -3.0% | -5.9% | 61 kHz |
 | ff_1v32_70c | -0.01% | -0.28% | -1.6% | 153 kHz |
 
-Note that these are regular trains of eight hits. Hits that arrive at random, at the same mean rate, were not simulated on the transistor channel. The channel model's record of pile-up (Channel model, section Pile-up) sends 200 hits at Poisson times through the Verilog-A model and gives the rate for a 1% shift of the mean peak as 122 kHz at tt_1v20_27c, 107 kHz at ss_1v08_0c and 211 kHz at ff_1v32_70c. That figure comes from the model, not the transistors.
+Note that these are regular trains of eight hits. Hits that arrive at random, at the same mean rate, were not simulated on the transistor channel. The channel model's record of pile-up (Channel model, section Pile-up) sends 200 hits at Poisson times through the Verilog-A model and gives the rate for a 1% shift of the mean peak as 127 kHz at tt_1v20_27c, 108 kHz at ss_1v08_0c and 213 kHz at ff_1v32_70c. That figure comes from the model, not the transistors.
 
 ### Sensor leakage
 
