@@ -21,32 +21,36 @@ The CSA is a cascoded current-reuse inverter with both input devices in weak inv
 
 ## Results
 
-All figures below come from the sign-off run of 2026-12-25, `signoff run signoff/moolark.toml` as `make signoff` and CI run it, whose last line was `SIGNOFF OPEN moolark (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Every bench simulates the extracted CSA (its layout with wiring capacitance) with the shaper, bias, DAC and comparator as schematics, which is what the Netlist column says. signoff's own table calls these rows "met on the schematic", because the cells around the CSA have no layout. Each value is the worst over the corners that the row names (tt_1v20_27c, ss_1v08_0c, ff_1v32_70c), the corner named is where it fell, and the range is over those corners.
+All figures below come from the sign-off run of 2026-12-25, `signoff run signoff/moolark.toml -j 6` (the command of `make signoff` and CI, on six cores), whose last line was `SIGNOFF PASS moolark: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The datasheet quotes the same run. Every analog bench simulates the extracted CSA (its layout with wiring capacitance) with the shaper, bias, DAC and comparator as schematics, which is what the Netlist column says. signoff's own table calls these rows "met on the schematic", because the cells around the CSA have no layout. Each value is the worst over the corners that the row names (tt_1v20_27c, ss_1v08_0c, ff_1v32_70c), the corner named is where it fell, and the range is over those corners.
 
 | Row | Limit | Value | Corner | Range | Netlist |
 |---|---|---|---|---|---|
-| enc | at most 200 e- | 187.8 e- | ff_1v32_70c | 144.7 to 187.8 | extracted CSA |
-| enc_stretch (stretch) | at most 120 e- | 187.8 e-, missed | ff_1v32_70c | 144.7 to 187.8 | extracted CSA |
-| peaking_time | 150 to 260 ns | 162.3 ns | ff_1v32_70c | 162.3 to 224.5 | extracted CSA |
-| inl | at most 1.0 % | 0.69 % | ff_1v32_70c | 0.085 to 0.69 | extracted CSA |
-| pm_amplifier (0.5, 1, 2 pF) | at least 55 deg | 98.9 deg | ss_1v08_0c, 0.5 pF | 98.9 to 159.0 | extracted CSA |
-| pm_shaper | at least 55 deg | 101.7 deg | tt_1v20_27c | 101.7 to 102.2 | extracted CSA |
-| shared_node | at most 25 mV | 11.7 mV | ff_1v32_70c | 1.2 to 11.7 | extracted CSA |
-| shared_node_mismatch (10 samples) | at most 25 mV | 9.1 mV | tt_1v20_27c, sample 8 | 3.0 to 9.1 | extracted CSA |
-| shared_node_stretch (stretch) | at most 10 mV | 11.7 mV, missed | ff_1v32_70c | 1.2 to 11.7 | extracted CSA |
+| enc | at most 200 e- | 189.7 e- | ff_1v32_70c | 145.4 to 189.7 | extracted CSA |
+| enc_stretch (stretch) | at most 120 e- | 189.7 e-, missed | ff_1v32_70c | 145.4 to 189.7 | extracted CSA |
+| peaking_time | 150 to 260 ns | 162.5 ns | ff_1v32_70c | 162.5 to 224.5 | extracted CSA |
+| inl | at most 1.0 % | 0.61 % | ff_1v32_70c | 0.093 to 0.61 | extracted CSA |
+| pm_amplifier (0.5, 1, 2 pF) | at least 55 deg | 99.1 deg | ss_1v08_0c, 0.5 pF | 99.1 to 159.6 | extracted CSA |
+| pm_shaper | at least 55 deg | 101.6 deg | tt_1v20_27c | 101.6 to 102.1 | extracted CSA |
+| shared_node | at most 25 mV | 12.3 mV | ff_1v32_70c | 0.96 to 12.3 | extracted CSA |
+| shared_node_mismatch (10 samples) | at most 25 mV | 7.1 mV | tt_1v20_27c, sample 8 | 3.9 to 7.1 | extracted CSA |
+| shared_node_stretch (stretch) | at most 10 mV | 12.3 mV, missed | ff_1v32_70c | 0.96 to 12.3 | extracted CSA |
 | calibration_cycles | at most 12 | 10 | all | 10 | extracted CSA |
 | comparator_stopped | 0 edges | 0 | all | 0 | extracted CSA |
-| function_typical | 30 to 60 mV | 32.0 mV | tt_1v20_27c | | extracted CSA |
-| function | at least 25 mV | 30.2 mV | ff_1v32_70c | 30.2 to 32.0 | extracted CSA |
-| power | at most 120 uW | 107.3 uW | tt_1v20_27c | | extracted CSA |
-| pseudo_resistor | at least 1 GOhm | 1.21 GOhm | tt_1v20_27c | 1.21 to 1.35 | extracted CSA |
-| model_agreement | at most 3 % | not built | | | |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | | | |
-| logic_routed, logic_slack_slow, logic_slack_fast | 0 violations, slack at least 0 | not built | | | |
+| function_typical | 30 to 60 mV | 31.8 mV | tt_1v20_27c | | extracted CSA |
+| function | at least 25 mV | 30.3 mV | ff_1v32_70c | 30.3 to 31.8 | extracted CSA |
+| power | at most 120 uW | 106.9 uW | tt_1v20_27c | | extracted CSA |
+| pseudo_resistor | at least 1 GOhm | 1.21 GOhm | tt_1v20_27c | 1.21 to 1.34 | extracted CSA |
+| model_agreement | at most 3 % | 0.24 % | tt_1v20_27c | 0.06 to 0.24 | Verilog-A model against the extracted CSA |
+| logic_bench | 0 failures | 0, over 6280 calibrations | | | RTL in Verilator |
+| logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus |
+| logic_routed | 0 violations | 0 | | | stock OpenROAD flow |
+| logic_slack_slow, logic_slack_fast | slack at least 0 ns, 5% derate | 0.29 ns, 0.12 ns | | | stock OpenROAD flow |
 
-The crossings of the specification's ranges that the sign-off corners leave out meet every row but one: the INL is 1.10% at fast MOS, 1.32 V and 70 C with wcs passives (`make crossings` of 2026-12-25), which stands in the pending list. The calibration Monte Carlo (`make mismatch` of 2026-12-25) keeps the shared node within 9.1 mV over 50 samples at tt_1v20_27c and 16.7 mV over 20 at ff_1v08_70c, and the comparator's offset sigma is 1.49 mV over ten samples (`make cmp-offset`).
+The three planted faults (a digit dropped from the shaper's feedback resistor, the shaper's input capacitor drawn at its feedback capacitor's size, and the calibration search stopping one bit early) are each caught by the row they name in the same run. The model prints its ENC beside the transistors': 161.9, 146.2 and 192.8 e- against 160.1, 144.8 and 186.1 e- in its own block runs (tt, ss, ff; `doc/model.md` gives the reason for the gap at ff).
 
-Every row not met and every part not yet built is listed with its reason in `signoff/pending`, which CI prints. `doc/` holds the design notes, the design review table with the run that covers each finding, the design failures met on the way, and the records of the crossings and the calibration Monte Carlo with their commands.
+The crossings of the specification's ranges that the sign-off corners leave out meet every row (`make crossings` of 2026-12-25). The closest are the ENC at fast MOS, 1.08 V and 70 C (193.3 e-) and the INL at fast MOS, 1.32 V and 70 C with wcs passives (0.86%). The calibration Monte Carlo (`make mismatch` of 2026-12-25, made before the bias cell's cascode reference went from 60k to 55k) kept the shared node within 9.1 mV over 50 samples at tt_1v20_27c and 16.7 mV over 20 at ff_1v08_70c, and the comparator's offset sigma is 1.49 mV over ten samples (`make cmp-offset`).
+
+`signoff/pending`, which CI prints, lists with its reason every row not met and every part not yet built: the 64-channel column, and the drawn CSA's loop row, which the tool counts on the schematic only. `doc/` holds the datasheet, the design notes, the model and logic notes, the design review table with the run that covers each finding, the design failures met on the way, and the records of the crossings and the calibration Monte Carlo with their commands.
 
 ## The drawn CSA
 
@@ -57,11 +61,11 @@ Every row not met and every part not yet built is listed with its reason in `sig
 | Check or row | Result |
 |---|---|
 | DRC (kit deck), LVS, extraction | pass |
-| pm_amplifier, at least 55 deg (0.5, 1 and 2 pF) | worst 98.9 deg at ss_1v08_0c with 0.5 pF, range 98.9 to 152.0 |
-| loop gain at 1 MHz | 1.74 dB at ff_1v32_70c with 2 pF, 15.5 dB at ss_1v08_0c with 0.5 pF |
+| pm_amplifier, at least 55 deg (0.5, 1 and 2 pF) | worst 99.1 deg at ss_1v08_0c with 0.5 pF, range 99.1 to 151.8 |
+| loop gain at 1 MHz | 1.94 dB at ff_1v32_70c with 2 pF, 15.4 dB at ss_1v08_0c with 0.5 pF |
 | planted layout fault (the pMOS input's gate on the cascode's gate track) | caught by LVS |
 
-These come from `signoff run signoff/moolark_csa.toml` of 2026-12-25, whose last line was `SIGNOFF OPEN moolark_csa (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals`. The row is open only because the loop bench also holds the bias and the DAC, which are not drawn, so signoff counts it as met on the schematic; the pending list gives it a row that starts with `tool:`.
+These come from `signoff run signoff/moolark_csa.toml -j 6` of 2026-12-25, made right after the channel's sign-off run on the same commit, whose last line was `SIGNOFF OPEN moolark_csa (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals`. The row is open only because the loop bench also holds the bias and the DAC, which are not drawn, so signoff counts it as met on the schematic; the pending list gives it a row that starts with `tool:`.
 
 `make rules` measures two of the kit's rules on the drawn GDS as the specification states them, with the project's own script (`moolark/rules.py`): the distance from every part of an N+ area outside a well to a substrate tie (LU.b, at most 20 um), and the space beside wide Metal1 to Metal5 and TopMetal2 lines. In `make rules` of 2026-12-25 the worst distance to a substrate tie is 11.79 um with no violation, and beside every wide line on Metal1 to Metal5 and TopMetal2 the space over a run that the rules cover is at least twice its limit (the script prints `none` for such a rule), so no space rule has a violation.
 
