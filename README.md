@@ -65,7 +65,7 @@ The crossings of the specification's ranges that the sign-off corners leave out 
 | loop gain at 1 MHz | 1.94 dB at ff_1v32_70c with 2 pF, 15.4 dB at ss_1v08_0c with 0.5 pF |
 | planted layout fault (the pMOS input's gate on the cascode's gate track) | caught by LVS |
 
-These come from `signoff run signoff/moolark_csa.toml -j 6` of 2026-12-25, made right after the channel's sign-off run on the same commit, whose last line was `SIGNOFF OPEN moolark_csa (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals`. The row is open only because the loop bench also holds the bias and the DAC, which are not drawn, so signoff counts it as met on the schematic; the pending list gives it a row that starts with `tool:`.
+These come from `signoff run signoff/moolark_csa.toml -j 6` of 2026-12-25, made right after the channel's sign-off run on the same netlists, whose last line was `SIGNOFF OPEN moolark_csa (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals`. The row is open only because the loop bench also holds the bias and the DAC, which are not drawn, so signoff counts it as met on the schematic; the pending list gives it a row that starts with `tool:`.
 
 `make rules` measures two of the kit's rules on the drawn GDS as the specification states them, with the project's own script (`moolark/rules.py`): the distance from every part of an N+ area outside a well to a substrate tie (LU.b, at most 20 um), and the space beside wide Metal1 to Metal5 and TopMetal2 lines. In `make rules` of 2026-12-25 the worst distance to a substrate tie is 11.79 um with no violation, and beside every wide line on Metal1 to Metal5 and TopMetal2 the space over a run that the rules cover is at least twice its limit (the script prints `none` for such a rule), so no space rule has a violation.
 
@@ -96,7 +96,8 @@ One channel run takes about 4 minutes at tt_1v20_27c (228 s in the sign-off run 
 | `make model-linearity`, `model-spectrum`, `model-pileup` | the model's records outside CI: linearity from 0.1 to 10 fC, the noise spectrum from 1 Hz to 1 GHz, and pile-up against hit rate |
 | `make logic` | the Verilator bench of moolark_cal around a model of the trim loop, and the Icarus reset test |
 | `make flow` | moolark_cal through the kit's stock OpenROAD flow in `build/flow` |
-| `make plots` | the datasheet's plots, with matplotlib installed by the target |
+| `make plots` | runs the pulse, linearity, noise, stability and channel benches at the three corners into `build/plots` and draws the datasheet's plots into `doc/plots` (installs matplotlib itself; outside CI) |
+| `make studies` | the datasheet's study benches at the three corners: return to baseline, pile-up, leakage, power of each block, and the noise bench at 0.5, 1 and 2 pF (outside CI) |
 | `make layout-plot` | redraws the layout picture |
 
 The sign-off itself is `make signoff`, which runs `signoff run signoff/moolark.toml` and `signoff run signoff/moolark_csa.toml`. `signoff` is a tool this project needs and does not contain; only a last line of `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) installs what it uses, builds, runs the tests and the rule script, prints the pending list and runs the whole sign-off. On 2026-12-25 CI passed on a clean clone with an empty HOME in 1406 s (23.4 minutes) on eight cores, with the same two last lines as quoted above; the channel run at tt_1v20_27c took 315 s within it.
@@ -117,4 +118,4 @@ The sign-off itself is `make signoff`, which runs `signoff run signoff/moolark.t
 | `mk/` | make targets for the layout, the rules, the crossings, the model, the logic, the plots and the d_cosim library |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `scripts/` | the DAC generator and the layout renderer |
-| `doc/` | the datasheet, design notes, the model and logic notes, the design review table, design failures, crossings and mismatch records |
+| `doc/` | the datasheet with its plots in `doc/plots/` (drawn by `scripts/plots.py`), design notes, the model and logic notes, the design review table, design failures, crossings and mismatch records |
