@@ -17,7 +17,7 @@ The block has three checks of its own, each a bench of the sign-off configuratio
 | Port | Constraint | Why |
 |---|---|---|
 | CLK (`in_bus[0]`) | 1 MHz clock | the calibration clock |
-| comparator decision (`in_bus[2]`) | 0 to 200 ns after the rising edge | the comparator decides on the rising edge and the logic reads it on the falling edge. Its slowest decision is 18.8 ns (comparator bench of the sign-off run of 2026-12-25, ff_1v32_70c) |
+| comparator decision (`in_bus[2]`) | 0 to 200 ns after the rising edge | the comparator decides on the rising edge and the logic reads it on the falling edge. Its slowest decision is 18.8 ns (comparator bench at ff_1v32_70c, `signoff sim signoff/moolark.toml csa_droop dac_step cmp shaper_loop --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 4` of 2026-12-25) |
 | EN (`in_bus[1]`) | false path | see below |
 | `out_bus` | 0 to 100 ns before the rising edge, 10 fF | the DAC, the switches and the comparator clock gate |
 
