@@ -29,6 +29,16 @@ def _checked(freq, values, least, what, complex_values=False):
     return freq, values
 
 
+def _checked_noise(freq, density, least, capacitance, what):
+    """_checked for a noise density referred to a capacitance, which must be positive."""
+    freq, density = _checked(freq, density, least, what)
+    if np.any(density < 0):
+        raise FitError(f"{what}: negative density")
+    if not (math.isfinite(capacitance) and capacitance > 0):
+        raise FitError(f"{what}: input capacitance {capacitance!r} is not usable")
+    return freq, density
+
+
 def _weights(weight, size, what):
     if weight is None:
         return np.ones(size)
@@ -179,7 +189,7 @@ def input_noise_power(freq, c_input, white_series, flicker_series, white_paralle
     return white_parallel + (omega * c_input) ** 2 * (white_series + flicker_series / freq)
 
 
-def _fit_power(freq, power, columns, weight, what):
+def _fit_power(power, columns, weight, what):
     """Non-negative terms whose sum of columns best matches power, by relative error."""
     rows = columns / power[:, None] * np.sqrt(weight)[:, None]
     scale = np.max(np.abs(rows), axis=0)
@@ -202,17 +212,12 @@ def fit_noise(freq, input_density, c_input, weight=None):
     weighted. Only C_t e_w and C_t^2 K_f are seen, so the series terms are
     referred to the given c_input.
     """
-    freq, density = _checked(freq, input_density, 4, "input noise")
-    if np.any(density < 0):
-        raise FitError("input noise: negative density")
-    if not (math.isfinite(c_input) and c_input > 0):
-        raise FitError(f"input noise: input capacitance {c_input!r} is not usable")
+    freq, density = _checked_noise(freq, input_density, 4, c_input, "input noise")
     weight = _weights(weight, freq.size, "input noise")
 
     omega = 2 * np.pi * freq
     columns = np.column_stack([np.ones_like(freq), (omega * c_input) ** 2 / freq, (omega * c_input) ** 2])
-    (white_parallel, flicker_series, white_series), rms = _fit_power(freq, density ** 2, columns, weight,
-                                                                     "input noise")
+    (white_parallel, flicker_series, white_series), rms = _fit_power(density ** 2, columns, weight, "input noise")
     return {
         "white_series": float(white_series),
         "flicker_series": float(flicker_series),
@@ -253,16 +258,12 @@ def fit_shaper_noise(freq, output_density, shaper, c_shaper, weight=None):
     output_density is in V/sqrt(Hz), shaper holds the fitted (gain, tau, q,
     tau_extra, q_extra), and the parallel current is referred to c_shaper.
     """
-    freq, density = _checked(freq, output_density, 6, "shaper noise")
-    if np.any(density < 0):
-        raise FitError("shaper noise: negative density")
-    if not (math.isfinite(c_shaper) and c_shaper > 0):
-        raise FitError(f"shaper noise: input capacitance {c_shaper!r} is not usable")
+    freq, density = _checked_noise(freq, output_density, 6, c_shaper, "shaper noise")
     weight = _weights(weight, freq.size, "shaper noise")
 
     terms = np.eye(4)
     columns = np.column_stack([shaper_noise_power(freq, shaper, c_shaper, *row) for row in terms])
-    (white_ota, flicker_ota, white_series, white_parallel), rms = _fit_power(freq, density ** 2, columns, weight,
+    (white_ota, flicker_ota, white_series, white_parallel), rms = _fit_power(density ** 2, columns, weight,
                                                                              "shaper noise")
     return {
         "white_ota": float(white_ota),
