@@ -339,8 +339,6 @@ def run(folder, header, netlist, corner):
         parameters["i_reset"] = reset(transistor["time"], transistor["csa"], parameters["cf_eff"],
                                       parameters["tau_reset"])
 
-    data = {"corner": corner, "parameters": parameters, "fit_rms_log_error": errors}
-    (folder / "model_params.json").write_text(json.dumps(data, indent=2) + "\n")
     (folder / "model_card.spice").write_text(model_card(parameters))
     run_ngspice(folder, "model.sp", "model_done")
     model_time, (model_out, _) = measure.read_wrdata(folder / "model_pulse.txt", 2)
@@ -388,7 +386,8 @@ def run(folder, header, netlist, corner):
         "fit_shaper_noise_err_pct": 100 * errors["shaper_noise"],
         "shaper_baseline_offset_mv": (shaper_baseline - baseline) * 1e3,
     }
-    data["figures"] = figures
+    # written last, because make model-run takes a corner whose file exists as fitted
+    data = {"corner": corner, "parameters": parameters, "fit_rms_log_error": errors, "figures": figures}
     (folder / "model_params.json").write_text(json.dumps(data, indent=2) + "\n")
     return figures
 
