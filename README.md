@@ -100,7 +100,7 @@ One channel run takes about 4 minutes at tt_1v20_27c (228 s in the sign-off run 
 | `make studies` | the datasheet's study benches at the three corners: return to baseline, pile-up, leakage, power of each block, and the noise bench at 0.5, 1 and 2 pF (outside CI) |
 | `make layout-plot` | redraws the layout picture |
 
-The sign-off itself is `make signoff`, which runs `signoff run signoff/moolark.toml` and `signoff run signoff/moolark_csa.toml`. `signoff` is a tool this project needs and does not contain; only a last line of `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) installs what it uses, builds, runs the tests and the rule script, prints the pending list and runs the whole sign-off. On 2026-12-25 `bash .ci/run` passed on a clean clone of commit b3be8e3 with an empty HOME in 894 s (14.9 minutes) on eight cores, with the same two last lines as quoted above. Every figure of its channel sign-off (`build/signoff/moolark/spec/values.csv`) is identical to that of the run quoted under Results.
+The sign-off itself is `make signoff`, which runs `signoff run signoff/moolark.toml` and `signoff run signoff/moolark_csa.toml`. `signoff` is a tool this project needs and does not contain; only a last line of `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) installs what it uses, builds, runs the tests and the rule script, prints the pending list and runs the whole sign-off. On 2026-12-25 `bash .ci/run` passed on a clean clone of commit 5cc497c with an empty HOME in 901 s (15.0 minutes) on eight cores, with the same two last lines as quoted above. Every figure of its channel sign-off (`build/signoff/moolark/spec/values.csv`) is identical to that of the run quoted under Results.
 
 ## Layout of the repository
 
