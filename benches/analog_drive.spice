@@ -29,7 +29,7 @@ rc4 c4_s code4 1k
 vc5 c5_s 0 {c5*vdd}
 rc5 c5_s code5 1k
 
-xa vdd 0 in out iref en clk cal cmp_en code0 code1 code2 code3 code4 code5 dec moolark_analog
+xa vdd 0 in out iref en clk cal cmp_en code0 code1 code2 code3 code4 code5 dec vref moolark_analog
 xsensor in 0 moolark_sensor
 
 * next-stage load

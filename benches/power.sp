@@ -21,7 +21,7 @@ xdecbuf DEC cmp_out VDD_GATES VSS sg13g2_buf_1
 xcmpclr cmp_clr CMP_EN VDD_GATES VSS sg13g2_inv_1
 xbias VDD_BIAS VSS IREF en_b en_n ibcsa vcasn vcasp ipr vpr irst ibsh vref idac vtarget cal_b cal_n moolark_bias
 xcsa VDD_CSA VSS IN csa_out csa_out vs vdac ibcsa vcasn vcasp ipr vpr irst cal_b cal_n moolark_csa
-xshaper VDD_SHAPER VSS csa_out OUT OUT vref ibsh moolark_shaper
+xshaper VDD_SHAPER VSS csa_out OUT OUT vref ibsh cal_b cal_n moolark_shaper
 xcdec vs VSS cap_cmim w=57.7e-6 l=57.7e-6 m=1
 xdac VDD_DAC VSS idac b0 b1 b2 b3 b4 b5 vdac moolark_dac
 xcmp VDD_CMP VSS vs vtarget cmp_clk cmp_out cmp_clr moolark_cmp

@@ -19,7 +19,7 @@ XCref vref 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 Vin src 0 pwl(0 0.44 100n 0.44 110n {0.44+vstep})
 Rsrc src in 20k
 
-Xdut vdd 0 in out fb vref ibias moolark_shaper
+Xdut vdd 0 in out fb vref ibias 0 vdd moolark_shaper
 Cload out 0 0.5p
 
 * double injection between the OTA output and the feedback network

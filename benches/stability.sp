@@ -8,7 +8,7 @@ moolark stability: CSA loop gain by double injection at the feedback pin, shaper
 .subckt stability_core VDD VSS IN OUT IREF CALIN CALNIN C0 C1 C2 C3 C4 C5 CSA_R CSA_L SHAPER_R
 xbias VDD VSS IREF VDD VSS ibcsa vcasn vcasp ipr vpr irst ibsh vref idac vtarget CALIN CALNIN moolark_bias
 xcsa VDD VSS IN CSA_L CSA_R vs vdac ibcsa vcasn vcasp ipr vpr irst CALIN CALNIN moolark_csa
-xshaper VDD VSS CSA_L OUT SHAPER_R vref ibsh moolark_shaper
+xshaper VDD VSS CSA_L OUT SHAPER_R vref ibsh CALIN CALNIN moolark_shaper
 xcdec vs VSS cap_cmim w=57.7e-6 l=57.7e-6 m=1
 xdac VDD VSS idac C0 C1 C2 C3 C4 C5 vdac moolark_dac
 .ends

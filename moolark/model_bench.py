@@ -101,7 +101,7 @@ venn en_n 0 0
 vcal cal 0 0
 vcaln cal_n 0 {{vdd}}
 xbias vdd 0 iref en en_n ibcsa vcasn vcasp ipr vpr irst ibsh vref idac vtarget cal cal_n moolark_bias
-xshaper vdd 0 in out out vref ibsh moolark_shaper
+xshaper vdd 0 in out out vref ibsh cal cal_n moolark_shaper
 vin in 0 dc {csa_dc:.9g} ac 1
 cload out 0 0.5p
 

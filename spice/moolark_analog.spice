@@ -1,6 +1,7 @@
 * moolark_analog: analog leaves, shared-node decoupling and the kit gates between them
 
-.subckt moolark_analog VDD VSS IN OUT IREF EN CLK CAL CMP_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DEC
+* VREF is a pin for the discriminator of the column, which must draw no current from it
+.subckt moolark_analog VDD VSS IN OUT IREF EN CLK CAL CMP_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DEC VREF
 
 * enable and calibration controls
 xenbuf en_b EN VDD VSS sg13g2_buf_1
@@ -23,11 +24,11 @@ xcode5 b5 CODE5 VDD VSS sg13g2_buf_1
 xdecbuf DEC cmp_out VDD VSS sg13g2_buf_1
 
 * bias
-xbias VDD VSS IREF en_b en_n ibcsa vcasn vcasp ipr vpr irst ibsh vref idac vtarget cal_b cal_n moolark_bias
+xbias VDD VSS IREF en_b en_n ibcsa vcasn vcasp ipr vpr irst ibsh VREF idac vtarget cal_b cal_n moolark_bias
 
 * amplifier and shaper
 xcsa VDD VSS IN csa_out csa_out vs vdac ibcsa vcasn vcasp ipr vpr irst cal_b cal_n moolark_csa
-xshaper VDD VSS csa_out OUT OUT vref ibsh moolark_shaper
+xshaper VDD VSS csa_out OUT OUT VREF ibsh cal_b cal_n moolark_shaper
 
 * shared-node decoupling, 5 pF; the pMOS path's noise reaches the output through this capacitor,
 * so it is no larger than comparator kickback needs

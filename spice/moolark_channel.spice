@@ -1,7 +1,7 @@
 * Moolark channel: the analog level and the calibration logic, hand-written
 
 .subckt moolark_channel VDD VSS IN OUT IREF CLK EN DONE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
-xanalog VDD VSS IN OUT IREF EN CLK CAL CMP_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DEC moolark_analog
+xanalog VDD VSS IN OUT IREF EN CLK CAL CMP_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DEC vref moolark_analog
 xlogic VDD VSS CLK EN DEC CAL CMP_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + moolark_logic
 .ends

@@ -13,6 +13,8 @@ C {devices/opin.sym} -300 -110 0 0 {name=p4 lab=OUT}
 C {devices/iopin.sym} -300 -95 0 0 {name=p7 lab=FB}
 C {devices/ipin.sym} -300 -80 0 0 {name=p5 lab=VREF}
 C {devices/iopin.sym} -300 -50 0 0 {name=p6 lab=IBIAS}
+C {devices/ipin.sym} -300 -20 0 0 {name=p8 lab=CAL}
+C {devices/ipin.sym} -300 10 0 0 {name=p9 lab=CAL_N}
 
 T {CR network} -20 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=252.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -42,6 +44,21 @@ T {1.5 pF. With the 0.5 pF next stage it narrows the OTA noise band to about 6 M
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l9 lab=OUT}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l10 lab=VSS}
 
+
+T {feedback short while CAL is high} 1480 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Shorts R2 and C2 during calibration, so OUT holds the baseline while the CSA resets and the trim steps. Minimum size: its charge is about 1 mV at OUT and decays in R2 C2} 1540 -50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1520 -30 0 1 {name=l65 lab=FB}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l66 lab=CAL}
+C {devices/lab_pin.sym} 1520 30 0 1 {name=l67 lab=X}
+C {devices/lab_pin.sym} 1520 0 0 1 {name=l68 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pMOS half, twice the nMOS width, because X sits near mid-rail where neither half is strongly on at 1.08 V} 1840 -50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1820 -30 0 1 {name=l69 lab=FB}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l70 lab=CAL_N}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l71 lab=X}
+C {devices/lab_pin.sym} 1820 0 0 1 {name=l72 lab=VDD}
 
 T {OTA} -20 230 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M1 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -152,3 +169,13 @@ C {devices/capa.sym} 1800 1200 0 0 {name=Cw7 value=10f m=1}
 T {wire-load estimate} 1820 1150 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1800 1170 0 0 {name=l61 lab=VREF}
 C {devices/lab_pin.sym} 1800 1230 0 0 {name=l62 lab=VSS}
+
+C {devices/capa.sym} 2100 1200 0 0 {name=Cw8 value=5f m=1}
+T {wire-load estimate} 2120 1150 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2100 1170 0 0 {name=l73 lab=CAL}
+C {devices/lab_pin.sym} 2100 1230 0 0 {name=l74 lab=VSS}
+
+C {devices/capa.sym} 2400 1200 0 0 {name=Cw9 value=5f m=1}
+T {wire-load estimate} 2420 1150 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2400 1170 0 0 {name=l75 lab=CAL_N}
+C {devices/lab_pin.sym} 2400 1230 0 0 {name=l76 lab=VSS}

@@ -35,5 +35,11 @@ T {VREF} -95 -5 0 0 0.2 0.2 {}
 B 5 -122.5 57.5 -117.5 62.5 {name=IBIAS dir=inout}
 L 7 -120 60 -100 60 {}
 T {IBIAS} -95 55 0 0 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=CAL dir=in}
+L 7 -120 80 -100 80 {}
+T {CAL} -95 75 0 0 0.2 0.2 {}
+B 5 -122.5 87.5 -117.5 92.5 {name=CAL_N dir=in}
+L 7 -120 90 -100 90 {}
+T {CAL_N} -95 85 0 0 0.2 0.2 {}
 T {@symname} -60 -85 0 0 0.2 0.2 {}
 T {@name} -60 105 0 0 0.2 0.2 {}
