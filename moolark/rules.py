@@ -165,17 +165,22 @@ def check_wide(layout, cell, rule):
     wide = metal.sized(-half).sized(half)
     if wide.is_empty():
         return WideResult(rule, None, 0)
+    wide_edges = wide.edges()
+
+    # The space check runs on the merged metal, so no edge of a wide line hides its neighbour, wide or not; a
+    # pair counts when either of its edges lies on the outline of a wide part.
+    def on_wide(edge):
+        return not (kdb.Edges([edge]) & wide_edges).is_empty()
 
     def pairs(distance):
-        return metal.separation_check(wide, distance, False, kdb.Region.Euclidian, None,
-                                      _dbu(layout, rule.run_um) + 1, None, True,
-                                      kdb.Region.NoOppositeFilter, kdb.Region.NoRectFilter, False,
-                                      kdb.Region.IgnoreProperties, kdb.Region.NeverIncludeZeroDistance)
+        found = metal.space_check(distance, False, kdb.Region.Euclidian, None, _dbu(layout, rule.run_um) + 1, None,
+                                  True, kdb.Region.NoOppositeFilter, kdb.Region.NoRectFilter, False,
+                                  kdb.Region.IgnoreProperties, kdb.Region.NeverIncludeZeroDistance)
+        return [pair for pair in found.each() if on_wide(pair.first) or on_wide(pair.second)]
 
     limit = _dbu(layout, rule.space_um)
-    near = pairs(2 * limit)
-    worst = min((pair.distance() for pair in near.each()), default=None)
-    return WideResult(rule, None if worst is None else worst * layout.dbu, pairs(limit).count())
+    worst = min((pair.distance() for pair in pairs(2 * limit)), default=None)
+    return WideResult(rule, None if worst is None else worst * layout.dbu, len(pairs(limit)))
 
 
 # command line

@@ -1,5 +1,6 @@
 import math
 import os
+import random
 import subprocess
 import sys
 from pathlib import Path
@@ -169,6 +170,72 @@ def test_ten_micron_lines(tmp_path, space, violations):
 def test_topmetal2(tmp_path, width, space, violations):
     drawing = Drawing().box(TOPMETAL2, 0, 0, 60, width).box(TOPMETAL2, 0, width + space, 60, width + space + 2)
     assert wide(drawing, tmp_path, "tm2_br").violations == violations
+
+
+# wide beside wide and beside narrow, every rule
+
+NARROW_UM = {"tm2_br": 2.0}
+
+
+def two_lines(rule, below_um, above_um, space_um):
+    length = max(rule.run_um + 2, 5.0)
+    return (Drawing().box(rule.layer, 0, 0, length, below_um)
+            .box(rule.layer, 0, below_um + space_um, length, below_um + space_um + above_um))
+
+
+@pytest.mark.parametrize("rule", rules.WIDE_RULES, ids=lambda rule: rule.name)
+@pytest.mark.parametrize("pairing", ["wide_wide", "wide_narrow", "narrow_wide"])
+@pytest.mark.parametrize("under, violations", [(True, 1), (False, 0)])
+def test_wide_line_neighbours(tmp_path, rule, pairing, under, violations):
+    wide_um = rule.width_um + 0.1
+    narrow_um = NARROW_UM.get(rule.name, 0.2)
+    below, above = {"wide_wide": (wide_um, wide_um), "wide_narrow": (wide_um, narrow_um),
+                    "narrow_wide": (narrow_um, wide_um)}[pairing]
+    space = rule.space_um - 0.01 if under else rule.space_um
+    result = wide(two_lines(rule, below, above, space), tmp_path, rule.name)
+    assert result.worst_um == pytest.approx(space, abs=1e-6)
+    assert result.violations == violations
+
+
+def test_two_narrow_lines_are_not_judged(tmp_path):
+    rule = next(rule for rule in rules.WIDE_RULES if rule.name == "m4_e")
+    result = wide(two_lines(rule, 0.3, 0.3, 0.2), tmp_path, "m4_e")
+    assert result.worst_um is None
+    assert result.violations == 0
+
+
+def test_wide_trunks_of_the_review(tmp_path):
+    # two 1 um Metal4 lines 0.20 um apart over 117 um, which the shielded check passed
+    rule = next(rule for rule in rules.WIDE_RULES if rule.name == "m4_e")
+    result = wide(Drawing().box(rule.layer, 0, 0, 117, 1).box(rule.layer, 0, 1.2, 117, 2.2), tmp_path, "m4_e")
+    assert result.worst_um == pytest.approx(0.20, abs=1e-6)
+    assert result.violations == 1
+
+
+def test_vertical_pairs_drawn_at_random(tmp_path):
+    # lines run vertically here, at random places, widths and spaces from a fixed seed, unlike the cases above
+    generator = random.Random(20261225)
+    drawing = Drawing()
+    expected = {rule.name: 0 for rule in rules.WIDE_RULES}
+    x = 0.0
+    for rule in rules.WIDE_RULES:
+        for _ in range(3):
+            first = rule.width_um + generator.uniform(0.05, 1.0)
+            second = generator.choice([rule.width_um + generator.uniform(0.05, 1.0), 0.2 if rule.name != "tm2_br" else 2.0])
+            under = generator.random() < 0.5
+            space = round(rule.space_um * (generator.uniform(0.5, 0.97) if under else generator.uniform(1.0, 1.9)), 3)
+            bottom = generator.uniform(0, 20)
+            length = rule.run_um + generator.uniform(2, 10)
+            drawing.box(rule.layer, x, bottom, x + first, bottom + length)
+            drawing.box(rule.layer, x + first + space, bottom, x + first + space + second, bottom + length)
+            expected[rule.name] += under
+            x += first + space + second + 3 * max(rule.space_um, 10.0)
+    layout, cell = measure(drawing, tmp_path)
+    found = {rule.name: rules.check_wide(layout, cell, rule).violations for rule in rules.WIDE_RULES}
+    # the ten-micron pairs sit more than 0.24 um apart, and the others are narrower than ten microns, so each
+    # pair is judged by its own rule alone
+    assert sum(expected.values()) > 0
+    assert found == expected
 
 
 # command line
