@@ -39,7 +39,7 @@ set numdgt=10
 PULSE = "pwl(0 0 {{tq}} 0 {{tq+0.5n}} {{qin/4.5n}} {{tq+4.5n}} {{qin/4.5n}} {{tq+5n}} 0)"
 
 TRANSISTOR_DECK = f"""\
-moolark model bench: the channel on transistors, AC, noise and the 2 fC pulse after the trim search
+moolark model bench: the channel on transistors, noise and the 2 fC pulse after the trim search
 .include {{header}}
 .include {{netlist}}
 .param cdet=1p
@@ -49,7 +49,7 @@ moolark model bench: the channel on transistors, AC, noise and the 2 fC pulse af
 .include {{root}}/benches/analog_drive.spice
 xshot in 0 moolark_shot
 
-* collected charge, 4 ns pulse; AC 1 drives the transfers and the noise
+* collected charge, 4 ns pulse; AC 1 drives the noise
 iq in 0 dc 0 ac 1 {PULSE}
 
 .control
@@ -61,27 +61,67 @@ let csa_dc = v(xa.csa_out)
 echo "transistor_baseline = $&baseline"
 echo "transistor_csa_dc = $&csa_dc"
 
-ac dec 20 100 100meg
-let csa_re = real(v(xa.csa_out))
-let csa_im = imag(v(xa.csa_out))
-let out_re = real(v(out))
-let out_im = imag(v(out))
-wrdata transistor_ac.txt csa_re csa_im out_re out_im
-
 noise v(out) iq dec 20 1k 100meg 1
 setplot previous
 wrdata transistor_noise.txt onoise_spectrum inoise_spectrum
 
-* the amplifier's own noise, at its output
-noise v(xa.csa_out) iq dec 20 1k 100meg 1
-setplot previous
-wrdata amplifier_noise.txt onoise_spectrum inoise_spectrum
-
 * .noise stops with "no data saved" under a save list, so the list comes only now
-save out xa.csa_out
+save out
 tran 1n 1.5u
-wrdata transistor_pulse.txt v(out) v(xa.csa_out)
+wrdata transistor_pulse.txt v(out)
 echo "transistor_done = 1"
+.endc
+.end
+"""
+
+# The CSA block: the amplifier with its bias cell, trim DAC and decoupling, at the code that the channel's
+# search found, with the switches open and the shaper as its load. Its transfer, its output noise and its
+# 2 fC pulse give every CSA parameter, so the channel's own pulse above is only compared, never fitted.
+CSA_DECK = f"""\
+moolark model bench: the CSA block on transistors, loaded by the shaper, transfer, noise and 2 fC pulse
+.include {{header}}
+.include {{netlist}}
+.param cdet=1p
+.param qin=2f tq=200n
+.include {{root}}/benches/sensor.spice
+vdd vdd 0 {{{{vdd}}}}
+iref vdd iref 2u
+rref vdd iref 10meg
+ven en 0 {{{{vdd}}}}
+venn en_n 0 0
+vcal cal 0 0
+vcaln cal_n 0 {{{{vdd}}}}
+{{code_sources}}
+xbias vdd 0 iref en en_n ibcsa vcasn vcasp ipr vpr irst ibsh vref idac vtarget cal cal_n moolark_bias
+xcsa vdd 0 in csa_out csa_out vs vdac ibcsa vcasn vcasp ipr vpr irst cal cal_n moolark_csa
+xcdec vs 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
+xdac vdd 0 idac b0 b1 b2 b3 b4 b5 vdac moolark_dac
+xshaper vdd 0 csa_out out out vref ibsh cal cal_n moolark_shaper
+cload out 0 0.5p
+xsensor in 0 moolark_sensor
+xshot in 0 moolark_shot
+iq in 0 dc 0 ac 1 {PULSE}
+
+.control
+op
+let csa_dc = v(csa_out)
+echo "block_csa_dc = $&csa_dc"
+
+ac dec 20 100 100meg
+let csa_re = real(v(csa_out))
+let csa_im = imag(v(csa_out))
+let out_re = real(v(out))
+let out_im = imag(v(out))
+wrdata csa_ac.txt csa_re csa_im out_re out_im
+
+noise v(csa_out) iq dec 20 1k 100meg 1
+setplot previous
+wrdata csa_noise.txt onoise_spectrum inoise_spectrum
+
+save csa_out
+tran 1n 1.5u
+wrdata csa_pulse.txt v(csa_out)
+echo "block_done = 1"
 .endc
 .end
 """
@@ -121,7 +161,7 @@ echo "shaper_done = 1"
 .end
 """
 
-# the shaper block's baseline may differ from the channel's by this much at most
+# each block's operating point may differ from the channel's by this much at most
 BASELINE_TOLERANCE = 2e-3
 
 MODEL_DECK = f"""\
@@ -216,21 +256,22 @@ def load_parameters(path):
 # fit
 
 def fit(folder, baseline):
-    scale, (csa_re, csa_im, out_re, out_im) = measure.read_wrdata(folder / "transistor_ac.txt", 4)
+    scale, (csa_re, csa_im, out_re, out_im) = measure.read_wrdata(folder / "csa_ac.txt", 4)
     csa = csa_re + 1j * csa_im
     out = out_re + 1j * out_im
     shaper_scale, (shaper_re, shaper_im) = measure.read_wrdata(folder / "shaper_ac.txt", 2)
     if not np.array_equal(shaper_scale, scale):
-        raise BenchError("the shaper block and the channel were swept over different frequencies")
+        raise BenchError("the shaper block and the CSA block were swept over different frequencies")
     shaper = shaper_re + 1j * shaper_im
     freq_noise, (out_noise, _) = measure.read_wrdata(folder / "transistor_noise.txt", 2)
-    amplifier_freq, (amplifier_noise, amplifier_input) = measure.read_wrdata(folder / "amplifier_noise.txt", 2)
+    amplifier_freq, (amplifier_noise, amplifier_input) = measure.read_wrdata(folder / "csa_noise.txt", 2)
     shaper_freq, shaper_noise = measure.read_trace(folder / "shaper_noise.txt")
     if not (np.array_equal(amplifier_freq, freq_noise) and np.array_equal(shaper_freq, freq_noise)):
         raise BenchError("the noise runs were swept over different frequencies")
-    time, (pulse_out, pulse_csa) = measure.read_wrdata(folder / "transistor_pulse.txt", 2)
+    time, pulse_out = measure.read_trace(folder / "transistor_pulse.txt")
+    csa_time, pulse_csa = measure.read_trace(folder / "csa_pulse.txt")
 
-    # transfers weighted by the channel's response
+    # transfers weighted by the response of the CSA block with its shaper load
     band = np.abs(out) / np.max(np.abs(out))
     csa_fit = model_fit.fit_csa(scale, csa, band)
     shaper_fit = model_fit.fit_shaper(scale, shaper, band)
@@ -248,7 +289,7 @@ def fit(folder, baseline):
     shaper_noise_fit = model_fit.fit_shaper_noise(freq_noise, shaper_noise, shaper_terms, SHAPER_INPUT,
                                                   share / np.max(share))
 
-    i_reset = reset(time, pulse_csa, csa_fit["cf_eff"], csa_fit["tau_reset"])
+    i_reset = reset(csa_time, pulse_csa, csa_fit["cf_eff"], csa_fit["tau_reset"])
 
     parameters = {
         "cf_eff": csa_fit["cf_eff"],
@@ -275,7 +316,8 @@ def fit(folder, baseline):
     }
     errors = {"csa": csa_fit["rms_log_error"], "shaper": shaper_fit["rms_log_error"],
               "noise": noise_fit["rms_log_error"], "shaper_noise": shaper_noise_fit["rms_log_error"]}
-    transistor = {"time": time, "out": pulse_out, "csa": pulse_csa, "freq": freq_noise, "noise": out_noise}
+    transistor = {"time": time, "out": pulse_out, "csa_time": csa_time, "csa": pulse_csa, "freq": freq_noise,
+                  "noise": out_noise}
     return parameters, errors, transistor
 
 
@@ -317,6 +359,16 @@ def run(folder, header, netlist, corner):
     baseline = echoed(log, "transistor_baseline", folder / "transistors.log")
     csa_dc = echoed(log, "transistor_csa_dc", folder / "transistors.log")
 
+    # CSA block, at the channel's code
+    code = int(round(trim_code))
+    sources = "\n".join(f"vb{bit} b{bit} 0 {{{(code >> bit) & 1}*vdd}}" for bit in range(6))
+    (folder / "csa.sp").write_text(CSA_DECK.format(header=header, netlist=netlist, root=ROOT, code_sources=sources))
+    log = run_ngspice(folder, "csa.sp", "block_done")
+    block_csa_dc = echoed(log, "block_csa_dc", folder / "csa.log")
+    if abs(block_csa_dc - csa_dc) > BASELINE_TOLERANCE:
+        raise BenchError(f"the CSA block's output, {block_csa_dc * 1e3:.1f} mV, is not the channel's, "
+                         f"{csa_dc * 1e3:.1f} mV")
+
     # shaper block
     (folder / "shaper.sp").write_text(SHAPER_DECK.format(header=header, netlist=netlist, csa_dc=csa_dc))
     log = run_ngspice(folder, "shaper.sp", "shaper_done")
@@ -327,16 +379,16 @@ def run(folder, header, netlist, corner):
 
     parameters, errors, transistor = fit(folder, baseline)
 
-    # the model, with the CSA's charge gain moved from its small-signal value to its gain at 2 fC
+    # the model, with the CSA's charge gain moved from its small-signal value to its gain at 2 fC in the CSA block
     (folder / "model.sp").write_text(MODEL_DECK.format(osdi=OSDI))
     cf_small = parameters["cf_eff"]
     for _ in range(GAIN_STEPS):
         (folder / "model_card.spice").write_text(model_card(parameters))
         run_ngspice(folder, "model.sp", "model_done")
         model_time, (model_out, model_csa) = measure.read_wrdata(folder / "model_pulse.txt", 2)
-        ratio = csa_ratio(transistor["time"], transistor["csa"], model_time, model_csa)
+        ratio = csa_ratio(transistor["csa_time"], transistor["csa"], model_time, model_csa)
         parameters["cf_eff"] /= ratio
-        parameters["i_reset"] = reset(transistor["time"], transistor["csa"], parameters["cf_eff"],
+        parameters["i_reset"] = reset(transistor["csa_time"], transistor["csa"], parameters["cf_eff"],
                                       parameters["tau_reset"])
 
     (folder / "model_card.spice").write_text(model_card(parameters))
@@ -385,6 +437,7 @@ def run(folder, header, netlist, corner):
         "fit_noise_err_pct": 100 * errors["noise"],
         "fit_shaper_noise_err_pct": 100 * errors["shaper_noise"],
         "shaper_baseline_offset_mv": (shaper_baseline - baseline) * 1e3,
+        "csa_block_offset_mv": (block_csa_dc - csa_dc) * 1e3,
     }
     # written last, because make model-run takes a corner whose file exists as fitted
     data = {"corner": corner, "parameters": parameters, "fit_rms_log_error": errors, "figures": figures}
@@ -417,8 +470,10 @@ def main():
 
     print("peak_model_mv, tpeak_model_ns and enc_model_e are the Verilog-A model's, run in ngspice with the "
           "parameters fitted here.")
-    print("The _transistor_ figures are the transistors' at the same corner, and every fit_ figure is a model "
-          "parameter.")
+    print("The _transistor_ figures are the transistors' at the same corner, from the channel run (transistors.sp), "
+          "which nothing is fitted to.")
+    print("Every fit_ figure is a model parameter: the CSA's, fit_charge_gain_mv_per_fc among them, from the CSA block "
+          "run (csa.sp), and the shaper's from the shaper block run (shaper.sp).")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

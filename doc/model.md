@@ -29,13 +29,14 @@ The shaper's parallel term is the current noise of its feedback resistor R2, whi
 
 ## Fit
 
-The bench (`python3 -m moolark.model_bench`, a command bench in `signoff/moolark.toml`) runs three decks at the corner it is given, with the kit's header and the configuration's netlists:
+The bench (`python3 -m moolark.model_bench`, a command bench in `signoff/moolark.toml`) runs four decks at the corner it is given, with the kit's header and the configuration's netlists:
 
-1. The channel on transistors, with the sensor, the bench drive and the trim search of the other benches. After the search it takes the operating point, the AC transfer to the CSA output and to the shaper output, the output noise at both, and the 2 fC pulse. This is the amplifier's block run, loaded by the shaper as in the channel.
-2. The shaper alone on transistors, fed by its bias cell and driven at the CSA output's DC level, for its transfer and its own output noise. The bench stops if the shaper's baseline here is more than 2 mV from the channel's.
-3. The fitted model in ngspice, with the 2 fC pulse and the output noise.
+1. The channel on transistors, with the sensor, the bench drive and the trim search of the other benches. After the search it takes the operating point, the output noise and the 2 fC pulse at OUT. Nothing is fitted to this run. Its pulse and noise are what the model is compared with.
+2. The CSA block on transistors: the amplifier with its bias cell, trim DAC and decoupling capacitor, at the code that the search of deck 1 found, with the switches open and the shaper as its load. It gives the AC transfer to the CSA output, the noise there and the CSA's 2 fC pulse. The bench stops if the CSA's output here is more than 2 mV from the channel's.
+3. The shaper alone on transistors, fed by its bias cell and driven at the CSA output's DC level, for its transfer and its own output noise. The bench stops if the shaper's baseline here is more than 2 mV from the channel's.
+4. The fitted model in ngspice, with the 2 fC pulse and the output noise.
 
-The CSA and shaper transfers are fitted by least squares on the complex log ratio (scipy), weighted by the channel's response. The noise terms are non-negative least squares on the relative error of the power, weighted by each block's share of the output noise per decade. i_reset comes from the CSA output's decay after the 2 fC pulse. cf_eff is then moved from its small-signal value to the CSA's gain at 2 fC, in two passes of deck 3, because the reset's saturation changes the pulse. The fit code is `moolark/model_fit.py`, with tests on signals of known parameters in `tests/test_model_fit.py`.
+The CSA and shaper transfers are fitted by least squares on the complex log ratio (scipy), weighted by the response of the CSA block with its shaper load. The noise terms are non-negative least squares on the relative error of the power, weighted by each block's share of the output noise per decade. i_reset comes from the CSA output's decay after the 2 fC pulse of deck 2. cf_eff is then moved from its small-signal value to the CSA's gain at 2 fC in deck 2, in two passes of deck 4, because the reset's saturation changes the pulse. Before the design review of the third landing, cf_eff and i_reset came from the CSA output of deck 1, the very transient whose OUT peak is compared (finding R11). The fit code is `moolark/model_fit.py`, with tests on signals of known parameters in `tests/test_model_fit.py`.
 
 The bench prints the model's 2 fC peak, peaking time and ENC beside the transistors', the fitted parameters (every `fit_` figure) and the relative rms error of each fit. `peak_err_pct` is the row model_agreement (at most 3%). The transistors' ENC here is taken like the noise bench's, but with the 2 fC pulse for the gain. The bench exits non-zero when a deck fails or a fit cannot be made.
 
