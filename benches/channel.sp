@@ -1,6 +1,7 @@
 moolark channel: enable, calibration by the logic, 2 fC hit, power and shared-node error
 .param cdet=1p
 .param qin=2f tq=30u
+.csparam tq={tq}
 .include spice/moolark_analog.spice
 .include spice/moolark_channel.spice
 .include benches/sensor.spice
@@ -101,11 +102,19 @@ meas tran power_avg avg supply_power from=20u to=29u
 let power_uw = power_avg * 1e6
 echo "power_uw = $&power_uw"
 
-* 2 fC pulse on OUT
-meas tran out_base avg v(out) from=28u to=29.9u
-meas tran out_low min v(out) from=30u to=32u
+* 2 fC pulse on OUT, from the baseline just before it and from the settled baseline at the end of the run,
+* which is what a fixed threshold sees when the hit comes early (tq moved by --at)
+let t_hit = tq
+let t_base_from = t_hit - 2u
+let t_base_to = t_hit - 0.1u
+let t_peak_to = t_hit + 2u
+meas tran out_base avg v(out) from=t_base_from to=t_base_to
+meas tran out_low min v(out) from=t_hit to=t_peak_to
+meas tran out_settled avg v(out) from=3.9m to=4m
 let peak_2fc_mv = 1000 * (out_base - out_low)
+let peak_settled_mv = 1000 * (out_settled - out_low)
 echo "peak_2fc_mv = $&peak_2fc_mv"
+echo "peak_settled_mv = $&peak_settled_mv"
 
 * baseline after done, against the settled one just before the hit; ready once it stays within 1% of the peak
 let t_1us = t_done + 1u
@@ -125,7 +134,7 @@ let t_last_out = t_done
 let index = 0
 while index < length(times)
   if times[index] > t_done
-    if times[index] < 29.9u
+    if times[index] < t_base_to
       if outside[index]
         let t_last_out = times[index]
       end

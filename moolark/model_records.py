@@ -27,7 +27,7 @@ FULL_SCALE = 10e-15
 
 PILEUP_RATES = (20e3, 50e3, 100e3, 200e3, 500e3, 1e6)
 PILEUP_HITS = 200
-PILEUP_SEED = 2026
+PILEUP_SEEDS = (2026, 2027, 2028, 2029, 2030)
 PILEUP_CHARGE = 2e-15
 PILEUP_SHIFT_PCT = 1.0
 
@@ -116,8 +116,8 @@ cload out 0 0.5p
 
 # pile-up
 
-def arrivals(rate, hits=PILEUP_HITS, seed=PILEUP_SEED):
-    """Poisson arrival times of `hits` hits at `rate`, from a fixed seed, the first after 1 us.
+def arrivals(rate, seed, hits=PILEUP_HITS):
+    """Poisson arrival times of `hits` hits at `rate`, from the seed given, the first after 1 us.
 
     A gap shorter than one 5 ns pulse is stretched to 6 ns, because PWL times must rise.
     """
@@ -140,7 +140,7 @@ def window_minimum(time, out, start, stop):
 
 
 def pileup(folder, parameters):
-    """Mean 2 fC peak against Poisson hit rate, against a lone hit, one transient for each rate.
+    """Mean 2 fC peak against Poisson hit rate, against a lone hit, one transient for each rate and seed.
 
     The model's CSA has no output swing limit, so above the rate at which the
     hits' mean current passes the reset's saturation current its output
@@ -161,24 +161,35 @@ def pileup(folder, parameters):
 
     figures = {"single_peak_mv": single * 1e3,
                "reset_limit_khz": parameters["i_reset"] / PILEUP_CHARGE / 1e3}
-    shifts = []
-    for rate in PILEUP_RATES:
-        times = arrivals(rate)
-        points = "\n+ ".join(hit(t, PILEUP_CHARGE) for t in times)
-        stop = times[-1] + 3e-6
+    rates_1pct = []
+    for seed in PILEUP_SEEDS:
+        shifts = []
+        for rate in PILEUP_RATES:
+            times = arrivals(rate, seed)
+            points = "\n+ ".join(hit(t, PILEUP_CHARGE) for t in times)
+            stop = times[-1] + 3e-6
 
-        # a 10 ns step keeps the parabola at each peak well inside the figure's last digit
-        deck = [header(f"moolark model record: 2 fC hits at {rate / 1e3:g} kHz", parameters),
-                f"i0 in 0 pwl(\n+ {points})", f"n0 in csa out {card}", "cload out 0 0.5p",
-                control(f"tran 10n {stop:.6g} 0 10n\nwrdata hits.txt v(out)")]
-        where = folder / f"rate_{rate / 1e3:g}khz"
-        run_deck(where, "\n".join(deck))
-        time, out = measure.read_trace(where / "hits.txt")
-        peaks = [baseline - window_minimum(time, out, t, t + 600e-9) for t in times]
-        shift = 100 * (np.mean(peaks) - single) / single
-        shifts.append(shift)
-        figures[f"shift_{rate / 1e3:g}khz_pct"] = shift
-    figures["rate_1pct_khz"] = crossing(PILEUP_RATES, shifts, PILEUP_SHIFT_PCT) / 1e3
+            # a 10 ns step keeps the parabola at each peak well inside the figure's last digit
+            deck = [header(f"moolark model record: 2 fC hits at {rate / 1e3:g} kHz, seed {seed}", parameters),
+                    f"i0 in 0 pwl(\n+ {points})", f"n0 in csa out {card}", "cload out 0 0.5p",
+                    control(f"tran 10n {stop:.6g} 0 10n\nwrdata hits.txt v(out)")]
+            where = folder / f"seed_{seed}" / f"rate_{rate / 1e3:g}khz"
+            run_deck(where, "\n".join(deck))
+            time, out = measure.read_trace(where / "hits.txt")
+            peaks = [baseline - window_minimum(time, out, t, t + 600e-9) for t in times]
+            shift = 100 * (np.mean(peaks) - single) / single
+            shifts.append(shift)
+            figures[f"shift_{rate / 1e3:g}khz_seed{seed}_pct"] = shift
+        rates_1pct.append(crossing(PILEUP_RATES, shifts, PILEUP_SHIFT_PCT))
+        figures[f"rate_1pct_seed{seed}_khz"] = rates_1pct[-1] / 1e3
+    for rate in PILEUP_RATES:
+        values = [figures[f"shift_{rate / 1e3:g}khz_seed{seed}_pct"] for seed in PILEUP_SEEDS]
+        figures[f"shift_{rate / 1e3:g}khz_mean_pct"] = float(np.mean(values))
+        figures[f"shift_{rate / 1e3:g}khz_sigma_pct"] = float(np.std(values, ddof=1))
+    figures["rate_1pct_mean_khz"] = float(np.mean(rates_1pct)) / 1e3
+    figures["rate_1pct_sigma_khz"] = float(np.std(rates_1pct, ddof=1)) / 1e3
+    figures["rate_1pct_min_khz"] = min(rates_1pct) / 1e3
+    figures["rate_1pct_max_khz"] = max(rates_1pct) / 1e3
     return figures
 
 

@@ -40,35 +40,36 @@ The CSA and shaper transfers are fitted by least squares on the complex log rati
 
 The bench prints the model's 2 fC peak, peaking time and ENC beside the transistors', the fitted parameters (every `fit_` figure) and the relative rms error of each fit. `peak_err_pct` is the row model_agreement (at most 3%). The transistors' ENC here is taken like the noise bench's, but with the 2 fC pulse for the gain. The bench exits non-zero when a deck fails or a fit cannot be made.
 
-Results of `make model-run` on 2026-12-25, which ran `signoff sim signoff/moolark.toml model --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 2 --out build/sim_model` (extracted CSA, other cells as schematics, about 50 s a corner on one core):
+Results of `make model-run` on 2026-12-25, which ran `signoff sim signoff/moolark.toml model --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 2 --out build/sim_model` (extracted CSA, other cells as schematics, the shaper with its feedback switch, about 70 s a corner on one core):
 
 | Figure | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|
-| peak at 2 fC, model / transistors (mV) | 31.58 / 31.65 | 30.60 / 30.65 | 30.21 / 30.23 |
-| peak_err_pct | 0.24 | 0.16 | 0.06 |
-| peaking time, model / transistors (ns) | 192.1 / 191.0 | 225.8 / 224.5 | 162.6 / 162.5 |
-| ENC, model / transistors (e-) | 161.9 / 160.1 | 146.2 / 144.8 | 192.8 / 186.1 |
+| peak at 2 fC, model / transistors (mV) | 31.59 / 31.65 | 30.62 / 30.65 | 30.21 / 30.23 |
+| peak_err_pct | 0.20 | 0.11 | 0.06 |
+| peaking time, model / transistors (ns) | 192.4 / 191.1 | 226.0 / 224.6 | 162.9 / 162.6 |
+| ENC, model / transistors (e-) | 160.3 / 160.1 | 144.7 / 144.8 | 191.2 / 186.1 |
 | trim code | 30 | 45 | 19 |
-| cf_eff (fF) | 61.0 | 64.9 | 61.5 |
-| tau_rise (ns) | 3.25 | 3.34 | 3.21 |
-| tau_pole / tau_zero (ns) | 229 / 183 | 253 / 208 | 206 / 161 |
+| cf_eff (fF), from the CSA block at 2 fC | 61.0 | 64.9 | 61.5 |
+| CSA gain at 2 fC over its small-signal gain | -0.15% | -0.22% | +3.13% |
+| tau_rise (ns) | 3.35 | 3.43 | 3.32 |
+| tau_pole / tau_zero (ns) | 227 / 181 | 251 / 206 | 203 / 159 |
 | tau_reset (us) | 4.17 | 5.61 | 3.06 |
 | i_reset (nA) | 0.260 | 0.188 | 0.413 |
 | shaper gain, tau (ns), q | 2.85, 154, 0.551 | 2.88, 184, 0.549 | 2.79, 128, 0.556 |
-| OTA pair tau (ns), q | 6.65, 0.477 | 7.31, 0.466 | 6.36, 0.491 |
-| series white (nV/rtHz), flicker at 1 kHz (nV/rtHz) | 8.31, 164 | 8.02, 142 | 8.87, 221 |
-| parallel white (fA/rtHz) | 24.7 | 21.0 | 30.9 |
-| OTA white, flicker at 1 kHz (nV/rtHz) | 18.6, 316 | 17.9, 307 | 19.9, 332 |
-| shaper series (nV/rtHz), parallel (fA/rtHz) | 50.2, 207 | 50.4, 171 | 51.1, 260 |
-| fit error: CSA, shaper, CSA noise, shaper noise (% rms) | 0.32, 0.19, 3.2, 9.5 | 0.21, 0.19, 3.2, 9.9 | 0.47, 0.20, 2.7, 9.3 |
+| OTA pair tau (ns), q | 6.66, 0.476 | 7.32, 0.465 | 6.37, 0.491 |
+| series white (nV/rtHz), flicker at 1 kHz (nV/rtHz) | 8.12, 165 | 7.83, 143 | 8.70, 223 |
+| parallel white (fA/rtHz) | 24.8 | 21.0 | 31.0 |
+| OTA white, flicker at 1 kHz (nV/rtHz) | 18.6, 316 | 17.9, 307 | 20.0, 332 |
+| shaper series (nV/rtHz), parallel (fA/rtHz) | 50.2, 207 | 50.3, 171 | 51.0, 260 |
+| fit error: CSA, shaper, CSA noise, shaper noise (% rms) | 0.32, 0.19, 2.4, 9.4 | 0.21, 0.19, 2.5, 9.9 | 0.47, 0.20, 2.1, 9.3 |
 
-The model's ENC is within 1.1% of the transistors' at tt_1v20_27c and ss_1v08_0c and 3.6% above it at ff_1v32_70c (enc_err_pct, which is printed but is no row). At that corner the CSA's gain at 2 fC is 3.1% above its small-signal gain (fit_charge_gain_above_small_signal_pct), against -0.2% at the other two, and that accounts for most of the gap. The transistors' ENC divides their small-signal output noise by the larger 2 fC peak, while the model's noise terms are referred to its input and follow its own gain when cf_eff is moved.
+With the CSA's parameters from its own block run the peak still agrees within 0.2% at every corner, because the block's CSA sees the same shaper load as the channel's. The model's ENC is within 0.2% of the transistors' at tt_1v20_27c and ss_1v08_0c and 2.8% above it at ff_1v32_70c (enc_err_pct, which is printed but is no row). At that corner the CSA's gain at 2 fC is 3.1% above its small-signal gain, against -0.2% at the other two, and that accounts for most of the gap. The transistors' ENC divides their small-signal output noise by the larger 2 fC peak, while the model's noise terms are referred to its input and follow its own gain when cf_eff is moved.
 
 The CSA's parallel term (25 fA/rtHz at typical) is well above the shot noise of the 100 pA leakage (5.7 fA/rtHz), and it has not been split by device here. The shaper's parallel term is close to the 4kT/R noise of its 456 kOhm R2 (190 fA/rtHz at 27 C).
 
 ## Records on the model
 
-These run outside CI as make targets, on the parameters that `make model-run` fitted in `build/sim_model` (the target runs the bench first when a corner's parameters are missing). Each writes its figures to `build/model/records/KIND.txt` and prints them. The figures below come from `make model-linearity model-spectrum model-pileup` of 2026-12-25, with the parameters in the table above (about 70 s for the three records, one ngspice thread at a time).
+These run outside CI as make targets, on the parameters that `make model-run` fitted in `build/sim_model` (the target runs the bench first when a corner's parameters are missing). Each writes its figures to `build/model/records/KIND.txt` and prints them. The figures below come from `make model-linearity model-spectrum model-pileup` of 2026-12-25, with the parameters in the table above (4 s for the linearity and the spectrum, and about 5 minutes for the pile-up over five seeds, one ngspice thread at a time).
 
 ### Linearity
 
@@ -77,7 +78,7 @@ These run outside CI as make targets, on the parameters that `make model-run` fi
 | Corner | INL 0.5 to 10 fC | INL 0.1 to 10 fC | peak at 10 fC | gain over 0.5 to 10 fC |
 |---|---|---|---|---|
 | tt_1v20_27c | 0.17% | 0.24% | 160.1 mV | 15.63 to 16.01 mV/fC |
-| ss_1v08_0c | 0.14% | 0.20% | 154.8 mV | 15.15 to 15.48 mV/fC |
+| ss_1v08_0c | 0.14% | 0.20% | 154.9 mV | 15.16 to 15.49 mV/fC |
 | ff_1v32_70c | 0.23% | 0.30% | 153.7 mV | 14.96 to 15.37 mV/fC |
 
 The model's only nonlinearity is the reset's saturation, which lets more of a large pulse through and raises the gain with charge by 2 to 3%. At tt_1v20_27c and ss_1v08_0c that is close to what the transistors do, and the model's INL and 10 fC peak agree with theirs to within 0.05 points and 0.7%. At ff_1v32_70c the transistors' gain rises with charge inside the amplifier as well, from 14.7 mV/fC at 0.5 fC to 16.1 mV/fC at 10 fC, which the model does not hold. There the model reads the INL at less than half the transistors' figure and the 10 fC peak 4.7% low, which is a miss of the model:
@@ -85,7 +86,7 @@ The model's only nonlinearity is the reset's saturation, which lets more of a la
 | Corner | INL, model / transistors | peak at 10 fC, model / transistors |
 |---|---|---|
 | tt_1v20_27c | 0.17% / 0.18% | 160.1 / 161.2 mV |
-| ss_1v08_0c | 0.14% / 0.09% | 154.8 / 154.9 mV |
+| ss_1v08_0c | 0.14% / 0.09% | 154.9 / 154.9 mV |
 | ff_1v32_70c | 0.23% / 0.61% | 153.7 / 161.2 mV |
 
 The transistors' figures come from the linearity bench (seven charges from 0.5 to 10 fC), `signoff sim signoff/moolark.toml linearity --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 2 --out build/sim_lin` of 2026-12-25 on the same netlists (about 3 minutes a corner on one core). The model is fitted at 2 fC, and its linearity record does not stand in for that bench.
@@ -96,23 +97,31 @@ The transistors' figures come from the linearity bench (seven charges from 0.5 t
 
 | Corner | ENC 1 Hz to 1 GHz | ENC 1 kHz to 100 MHz | below 1 kHz alone | above 100 MHz alone | density at 1 Hz | peak density above 10 kHz |
 |---|---|---|---|---|---|---|
-| tt_1v20_27c | 162.1 e- | 161.8 e- | 10.5 e- | 2.3 e- | 10.0 uV/rtHz | 275 nV/rtHz at 661 kHz |
-| ss_1v08_0c | 146.4 e- | 146.0 e- | 10.5 e- | 1.9 e- | 9.7 uV/rtHz | 260 nV/rtHz at 550 kHz |
-| ff_1v32_70c | 193.0 e- | 192.6 e- | 11.5 e- | 2.9 e- | 10.5 uV/rtHz | 291 nV/rtHz at 794 kHz |
+| tt_1v20_27c | 160.6 e- | 160.2 e- | 10.5 e- | 2.3 e- | 10.0 uV/rtHz | 273 nV/rtHz at 661 kHz |
+| ss_1v08_0c | 145.0 e- | 144.6 e- | 10.5 e- | 1.9 e- | 9.7 uV/rtHz | 259 nV/rtHz at 550 kHz |
+| ff_1v32_70c | 191.4 e- | 191.1 e- | 11.5 e- | 2.9 e- | 10.5 uV/rtHz | 290 nV/rtHz at 794 kHz |
 
 The band of the noise bench (1 kHz to 100 MHz) holds all but 0.4 e- of the ENC. Below 1 kHz the output noise is the OTA's flicker, which passes the shaper with a gain of one and moves the baseline slowly. Note that the fit saw only 1 kHz to 100 MHz, so the spectrum outside it is the fitted terms extended.
 
 ### Pile-up
 
-`make model-pileup` sends 200 hits of 2 fC at Poisson times (seed 2026) at each rate, one transient a rate with a 10 ns step, and takes the peak in the 600 ns after each hit against the nominal baseline. The shift is the mean peak's change from a lone hit.
+`make model-pileup` sends 200 hits of 2 fC at Poisson times at each rate, one transient a rate with a 10 ns step, and takes the peak in the 600 ns after each hit against the nominal baseline. The shift is the mean peak's change from a lone hit. The draw is repeated with five seeds (2026 to 2030), and the table gives the mean shift over the five with its sample sigma.
 
 | Corner | 20 kHz | 50 kHz | 100 kHz | 200 kHz | 500 kHz | 1 MHz | reset limit |
 |---|---|---|---|---|---|---|---|
-| tt_1v20_27c | +0.28% | -0.05% | -0.58% | +1.8% | +19% | +50% | 130 kHz |
-| ss_1v08_0c | +0.23% | -0.18% | -0.67% | +3.9% | +24% | +60% | 94 kHz |
-| ff_1v32_70c | +0.33% | +0.04% | -0.59% | +0.10% | +13% | +40% | 207 kHz |
+| tt_1v20_27c | +0.7 ± 1.3% | +2.0 ± 2.4% | +3.0 ± 3.0% | +7.9 ± 4.7% | +28 ± 8% | +61 ± 11% | 130 kHz |
+| ss_1v08_0c | +0.8 ± 1.5% | +2.3 ± 2.6% | +3.5 ± 3.3% | +10.3 ± 5.3% | +33 ± 9% | +71 ± 12% | 94 kHz |
+| ff_1v32_70c | +0.6 ± 1.0% | +1.7 ± 2.3% | +2.7 ± 2.8% | +5.2 ± 4.1% | +22 ± 8% | +51 ± 11% | 207 kHz |
 
-Up to 100 kHz the mean peak stays within 0.7% of a lone hit. A few close pairs raise it at low rates, and the undershoot of the reset's tail lowers it at 100 kHz. The reset limit is the rate at which the hits' mean current reaches the reset's saturation current, i_reset / 2 fC. Above it the model's CSA output climbs for as long as the hits last, and the shaper output's baseline moves with the slope, which is the large shift at 200 kHz and beyond. The transistors' CSA would stop at a rail there instead, so the model says only that the channel cannot take 2 fC hits at that rate. The rate at which the shift first passes 1% is 127 kHz at tt_1v20_27c, 108 kHz at ss_1v08_0c and 213 kHz at ff_1v32_70c.
+The rate at which a draw's shift first passes 1% (interpolated on log rate, 20 kHz where the lowest rate already passes it):
+
+| Corner | seed 2026 | 2027 | 2028 | 2029 | 2030 | mean ± sigma |
+|---|---|---|---|---|---|---|
+| tt_1v20_27c | 127 kHz | 67 kHz | 20 kHz | 25 kHz | 33 kHz | 54 ± 45 kHz |
+| ss_1v08_0c | 108 kHz | 57 kHz | 20 kHz | 22 kHz | 31 kHz | 48 ± 37 kHz |
+| ff_1v32_70c | 213 kHz | 74 kHz | 20 kHz | 28 kHz | 39 kHz | 75 ± 80 kHz |
+
+The mean peak of 200 hits is set by the few pairs that land within a peaking time of each other, where the second hit rides on the first and reads high. Seed 2026, the only draw of the first record, has few such pairs and gave 127 kHz at tt_1v20_27c. The other draws pass 1% at 20 to 67 kHz, so with 200 hits the rate is known only to within a factor of several. The reset limit is the rate at which the hits' mean current reaches the reset's saturation current, i_reset / 2 fC. Above it the model's CSA output climbs for as long as the hits last, and the shaper output's baseline moves with the slope, which is the large shift at 200 kHz and beyond. The transistors' CSA would stop at a rail there instead, so the model says only that the channel cannot take 2 fC hits at that rate.
 
 ## Planted fault
 
