@@ -5,7 +5,7 @@ export DESIGN_NAME = moolark_cal
 export DESIGN_NICKNAME = moolark_cal
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(abspath $(FLOW_DIR)../rtl/moolark_cal.sv)
+export VERILOG_FILES = $(abspath $(FLOW_DIR)../rtl/moolark_cal.sv $(FLOW_DIR)../rtl/moolark_cal_sequencer.sv)
 export SDC_FILE = $(FLOW_DIR)constraint.sdc
 export MOOLARK_RTL_SDC = $(abspath $(FLOW_DIR)../rtl/moolark_cal.sdc)
 export SYNTH_HDL_FRONTEND = slang

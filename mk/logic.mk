@@ -6,6 +6,7 @@
 
 LOGIC := $(BUILD)/logic
 LOGIC_TB := $(LOGIC)/cal_tb
+CAL_RTL := rtl/moolark_cal.sv rtl/moolark_cal_sequencer.sv
 
 .PHONY: logic logic-tb logic-bench reset-test flow
 
@@ -14,10 +15,10 @@ logic: logic-bench reset-test
 logic-tb: $(LOGIC_TB)
 
 # Registers start random rather than at zero, so that the bench sees what reset really sets.
-$(LOGIC_TB): rtl/moolark_cal.sv benches/logic/cal_tb.cpp mk/logic.mk
+$(LOGIC_TB): $(CAL_RTL) benches/logic/cal_tb.cpp mk/logic.mk
 	@mkdir -p $(LOGIC)
 	@verilator --cc --exe --build -j 2 -Wall --x-assign unique --x-initial unique -CFLAGS -O1 \
-	  --Mdir $(LOGIC)/obj -o $(abspath $@) rtl/moolark_cal.sv benches/logic/cal_tb.cpp \
+	  --Mdir $(LOGIC)/obj -o $(abspath $@) $(CAL_RTL) benches/logic/cal_tb.cpp \
 	  > $(LOGIC)/build.log 2>&1 || { cat $(LOGIC)/build.log; exit 1; }
 
 logic-bench: $(LOGIC_TB)
@@ -25,7 +26,7 @@ logic-bench: $(LOGIC_TB)
 
 reset-test:
 	@mkdir -p $(LOGIC)
-	@iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC)/cal_reset.vvp benches/logic/cal_reset_tb.sv rtl/moolark_cal.sv
+	@iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC)/cal_reset.vvp benches/logic/cal_reset_tb.sv $(CAL_RTL)
 	@vvp -n $(LOGIC)/cal_reset.vvp > $(LOGIC)/cal_reset.log 2>&1 || { cat $(LOGIC)/cal_reset.log; exit 1; }
 	@grep -v '\$$finish called' $(LOGIC)/cal_reset.log
 
