@@ -1,5 +1,6 @@
 # Calibration logic: Verilator bench, Icarus reset test and the stock OpenROAD flow
-#   make logic         both of the next two, as the logic bench of the sign-off runs them
+#   make logic         the logic bench and the reset test, failing when a check fails
+#   make logic-figures the same two for signoff, which reads the failure count from the figures
 #   make logic-bench   self-checking bench of moolark_cal around a model of the trim loop
 #   make reset-test    outputs left unknown after reset, in Icarus
 #   make flow          moolark_cal routed by ORFS on ihp-sg13g2, with slack at the slow and fast corners
@@ -8,7 +9,7 @@ LOGIC := $(BUILD)/logic
 LOGIC_TB := $(LOGIC)/cal_tb
 CAL_RTL := rtl/moolark_cal.sv rtl/moolark_cal_sequencer.sv
 
-.PHONY: logic logic-tb logic-bench reset-test flow
+.PHONY: logic logic-figures logic-tb logic-bench reset-test flow
 
 logic: logic-bench reset-test
 
@@ -23,6 +24,13 @@ $(LOGIC_TB): $(CAL_RTL) benches/logic/cal_tb.cpp mk/logic.mk
 
 logic-bench: $(LOGIC_TB)
 	@$(LOGIC_TB)
+
+# signoff judges bench_failures itself and voids a run whose command exits non-zero, which would turn a caught
+# fault into an error. This target runs the same two, passes a failed check (exit 1) on as its figures and fails
+# only when a bench cannot run.
+logic-figures: $(LOGIC_TB)
+	@$(LOGIC_TB) || [ $$? -eq 1 ]
+	@$(MAKE) -s reset-test
 
 reset-test:
 	@mkdir -p $(LOGIC)

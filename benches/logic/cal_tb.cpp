@@ -428,5 +428,7 @@ int main(int argc, char** argv) {
   std::printf("cal_cycles_max = %.4f\n", cycles_max);
   std::printf("cal_edges_max = %d\n", edges_max);
   std::printf("bench_failures = %d\n", failures);
-  return 0;
+
+  // A failed check must also fail make, so that a run by hand cannot pass for a clean one.
+  return failures == 0 ? 0 : 1;
 }
