@@ -2,7 +2,7 @@
 
 VLNGGEN ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen)
 COSIM := $(BUILD)/cosim
-COLUMN_CHANNELS := 4 17 64
+COLUMN_CHANNELS := 4 16 17 64
 SEQUENCER_RTL := rtl/moolark_cal_sequencer.sv
 COLUMN_RTL := rtl/moolark_column_cal.sv $(SEQUENCER_RTL)
 

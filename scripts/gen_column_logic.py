@@ -9,7 +9,7 @@ BITS = 6
 FULL_SCALE = (1 << BITS) - 1
 WORD = 32
 LINE = 112
-CHANNEL_COUNTS = (4, 17, 64)
+CHANNEL_COUNTS = (4, 16, 17, 64)
 
 # ngspice keeps every token of an XSPICE instance line in a table of 512 entries while it reads the line, two for
 # each connection and 15 more, and never checks the bound. A longer line overwrites the memory behind the table:

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import gen_column_logic as generator  # noqa: E402
 
-SMOKED = (4, 17)
+SMOKED = (4, 16, 17)
 CALIBRATIONS = ("first", "second")
 FULL_SCALE = 63
 
