@@ -1,12 +1,13 @@
 # Calibration logic
 
-moolark_cal is the successive-approximation search that trims the shared node VS (see the Calibration section of the design notes). EN is brought in through two flip-flops on the rising edge of CLK, and everything behind them moves on the falling edge, so the DAC has half a cycle to settle before the comparator decides on the next rising edge. The search tests the six code bits from the MSB, opens the switches in a RELEASE cycle and then raises DONE. EN low clears the block at once, so every enable starts a fresh search from mid-scale.
+moolark_cal is the successive-approximation search that trims the shared node VS (see the Calibration section of the design notes). Its synchroniser, state machine and bit pointer sit in a module of their own, moolark_cal_sequencer, which moolark_cal wraps with its code register and which the column's controller moolark_column_cal shares (see The column's controller below). EN is brought in through two flip-flops on the rising edge of CLK, and everything behind them moves on the falling edge, so the DAC has half a cycle to settle before the comparator decides on the next rising edge. The search tests the six code bits from the MSB, opens the switches in a RELEASE cycle and then raises DONE. EN low clears the block at once, so every enable starts a fresh search from mid-scale.
 
 The block has three checks of its own, each a bench of the sign-off configuration: the Verilator testbench around a model of the trim loop (`logic`, rows logic_bench and logic_reset, with the Icarus reset test), and the stock OpenROAD flow (`flow`, rows logic_routed, logic_slack_slow and logic_slack_fast). Neither depends on a process corner, so both run once and signoff reports them at tt_1v20_27c.
 
 | Target | What it runs |
 |---|---|
-| `make logic` | the logic bench and then the reset test, as the `logic` bench of the sign-off runs them |
+| `make logic` | the logic bench and then the reset test; it exits non-zero when a check fails |
+| `make logic-figures` | the same two for the `logic` bench of the sign-off, which judges the printed failure count itself, so this target exits 0 when the benches ran, whatever they found |
 | `make logic-bench`, `make reset-test` | one of the two |
 | `make flow` | the flow in `build/flow`, and its figures |
 
@@ -73,7 +74,7 @@ Two of the design review's findings are covered here. Finding 5 (no rounding ste
 
 ## Results
 
-All from `signoff sim signoff/moolark.toml logic --corner tt_1v20_27c --samples 0` and `signoff sim signoff/moolark.toml flow --corner tt_1v20_27c --samples 0` of 2026-12-25, on the RTL as committed with these benches.
+All from `signoff sim signoff/moolark.toml logic --corner tt_1v20_27c --samples 0` and `signoff sim signoff/moolark.toml flow --corner tt_1v20_27c --samples 0` of 2026-12-25, on the RTL with the sequencer in its own module.
 
 | Row or figure | Limit | Value |
 |---|---|---|
@@ -81,9 +82,26 @@ All from `signoff sim signoff/moolark.toml logic --corner tt_1v20_27c --samples 
 | `cal_cycles_max`, `cal_edges_max` | 12 | 10.5 periods from EN to DONE (EN just after a rising edge), 10 rising edges |
 | logic_reset (`reset_unknown_outputs`) | at most 0 | 0 |
 | logic_routed (`drc_violations`) | at most 0 | 0 |
-| logic_slack_slow | at least 0 ns | 0.2945 ns, hold from the first synchroniser flip-flop to the second |
-| logic_slack_fast | at least 0 ns | 0.1243 ns, the same path |
+| logic_slack_slow | at least 0 ns | 0.2956 ns, hold from the first synchroniser flip-flop to the second |
+| logic_slack_fast | at least 0 ns | 0.1246 ns, the same path |
 
-The routed block has 60 cells and 1295 um² of cell area in its 100 um square core. Its worst setup slack is 299.4 ns at the slow corner, from the comparator input to the kept bits on the falling edge. The logic bench takes under 10 s with its build, and the flow about 50 s on two cores.
+The routed block has 1301 um² of cell area in its 100 um square core. Its worst setup slack is 299.4 ns at the slow corner, from the comparator input to the kept bits on the falling edge. The logic bench takes under 10 s with its build, and the flow about 53 s on two cores. Before the sequencer moved to its own module the slack was 0.2945 and 0.1243 ns. Yosys proved the two versions of moolark_cal equivalent, and an Icarus comparison of the two over 1181 random calibrations found no difference.
 
-The planted logic fault (`tests/faults/cal_bit_count.patch`) ends the search after five bits, so the LSB of the code is never tested. On a copy of the project with the patch applied, `make logic` printed `bench_failures = 15716` (wrong final codes, five decisions, and `cal` low before the sixth), and 0 without it.
+The planted logic fault (`tests/faults/cal_bit_count.patch`, now on the sequencer) ends the search after five bits, so the LSB of the code is never tested. On a copy of the project with the patch applied, the logic bench printed `bench_failures = 15716` (wrong final codes, five decisions, and `cal` low before the sixth), and 0 without it. There `make logic` exits 2, because the bench exits 1 when a check fails (finding R12 of the review of the third landing), while `make logic-figures` exits 0 with the same figures, which is what signoff needs to count the fault as caught.
+
+## The column's controller
+
+moolark_column_cal runs one moolark_cal_sequencer for the whole column and one slice for each channel. The sequencer broadcasts the bit under test, and at each decision edge slice k keeps that bit of its shared-node code when its comparator says VS is above the target and that bit of its threshold code when its discriminator's HIT is high. Both codes start at mid-scale, so the column is calibrated in the ten cycles of one channel.
+
+| Port | Width | Function |
+|---|---|---|
+| clk, en | 1 | as for moolark_cal |
+| cmp | CHANNELS | channel k's comparator decision |
+| hit | CHANNELS | channel k's HIT |
+| code | 6 CHANNELS | channel k's shared-node code at [6k+5:6k] |
+| thr | 6 CHANNELS | channel k's threshold code at [6k+5:6k] |
+| cal, cmp_en, done | 1 | shared |
+
+For ngspice, `scripts/gen_column_logic.py` types out for each channel count a d_cosim top (`rtl/moolark_column_cosim_N.sv`) with ports of at most 32 bits, the SPICE subcircuit moolark_column_logic_N with its bridges and kit buffers (strong ones on CAL and CMP_EN, which reach every channel), and a smoke deck (`tests/cases/column_cosim_smoke_N.sp`) with behavioural stand-ins in which every channel ends at its own pair of codes. `make test` runs the smoke decks for 4, 16 and 17 channels, twice each from two EN phases, and checks both codes of every channel, DONE within 9.5 to 11 cycles, six comparator edges, none after DONE, and that a second enable calibrates again.
+
+Two limits of ngspice shape this. First, Verilator's model header, which the d_cosim shim follows, sorts the ports by the size of their C type (8, 16 and 32 bits) and keeps the declaration order only within a size, so the generator orders the bridge bits that way and a test checks the order against each built library's headers. Second, ngspice reads an XSPICE instance line into a table of 512 tokens without a bound check. One d_cosim instance therefore holds at most 248 connections, which is 17 channels, and longer lines crash the run or corrupt memory. A 64-channel column needs 901 connections, so the generator writes only the d_cosim top for 64 channels, and `make column-full` runs the column as four runs of 16 channels (see the column notes). Because no buildable instance has an input port wider than 17 bits, no smoke deck drives bit 31 of an input port. Output bits 31 and above of the flat code and threshold vectors are driven both ways and read back in the 17-channel deck.
