@@ -39,7 +39,7 @@ The three corners are tt_1v20_27c (typical, 1.2 V, 27 C), ss_1v08_0c (slow MOS a
 
 While EN is low the calibration switches are closed: the feedback capacitor is reset, the pseudo-resistor that biases the pMOS gate is bypassed, and the filters on the bias lines are shorted. When EN rises the bias starts, and the logic brings EN in through two flip-flops on the rising edge of CLK. After one settling cycle the code bits are tested from the MSB down, starting from mid-scale (100000). The comparator decides on each rising edge of CLK, and the logic keeps the bit under test if VS is still above its target and moves to the next bit on the falling edge. After the sixth bit the switches open and the comparator clock stops (RELEASE), and one cycle later DONE rises. The comparator's latch is cleared while its clock is stopped, so it draws no current.
 
-DONE rises on the tenth falling edge of CLK after EN, so calibration takes 10 cycles (the specification allows 12), or 9.5 to 10.5 us at 1 MHz depending on where EN falls in the cycle. EN falling clears the logic, so every enable starts a new search. A hit that arrives before DONE is lost in the reset.
+DONE rises on the eleventh falling edge of CLK after EN, so calibration takes 10 cycles by the count of the channel bench (the specification allows 12), or 9.5 to 10.5 us at 1 MHz depending on where EN falls in the cycle. In the channel bench EN rises at 2.3 us, 0.2 us before a falling edge, and DONE at 12.5 us. EN falling clears the logic, so every enable starts a new search. A hit that arrives before DONE is lost in the reset.
 
 ```
 CLK rise    1     2     3     4     5     6     7     8     9     10    11
@@ -66,7 +66,17 @@ When the switches open, VREF has settled (its filter is bypassed while `cal` is 
 | ss_1v08_0c | 0.38 us | -0.54 | -0.11 |
 | ff_1v32_70c | 6.54 us | 2.52 | -1.21 |
 
-These come from the channel bench of the sign-off run SO. At ff_1v32_70c the baseline overshoots and then crosses back through its settled level, so a hit reads within 1% only 6.5 us after DONE. What remains there is the reset's own settling after the switches open, which the design notes describe under After DONE. With the bias cell's cascode reference at 60 kOhm, before it went to 55 kOhm, the channel was ready 1.29 us after DONE at ff_1v32_70c (the baseline was -0.97% at DONE + 5 us, just inside 1%). The design review (Review of the first landing, R3) asks for the channel to be ready at DONE or for the time to be stated here. A system that must read the first hit after calibration at full accuracy should wait 7 us after DONE.
+These come from the channel bench of the sign-off run SO. At ff_1v32_70c the baseline overshoots and then crosses back through its settled level, so OUT is within 1% of its settled level only 6.5 us after DONE. What remains there is the reset's own settling after the switches open, which the design notes describe under After DONE.
+
+What a hit reads early is a different figure from the baseline's error, because the CSA is still settling under the hit too. Run E moves the channel bench's 2 fC hit to 0.2, 1 and 5 us after DONE and reads each hit's peak against the settled baseline at the end of the run, as a fixed threshold would. The table gives its error against the same hit at 30 us, read the same way.
+
+| Corner | 2 fC at 30 us | at DONE + 0.2 us | at DONE + 1 us | at DONE + 5 us |
+|---|---|---|---|---|
+| tt_1v20_27c | 31.77 mV | -0.5% | -0.3% | +0.07% |
+| ss_1v08_0c | 30.80 mV | +1.2% | +0.4% | +0.09% |
+| ff_1v32_70c | 30.30 mV | -7.3% | -4.5% | -0.3% |
+
+At ff_1v32_70c an early hit reads low although the baseline there sits high, by 2.5% of a 2 fC peak at DONE + 1 us, so the two errors must not be added. A system that must read the first hit after calibration within 1% should wait 5 us after DONE at the fast corner. The design review (Review of the first landing, R3) asks for the channel to be ready at DONE or for the time to be stated here.
 
 ## Electrical characteristics
 
@@ -120,7 +130,7 @@ The pileup bench (run S) sends trains of eight 2 fC hits at a steady rate (20, 5
 | ss_1v08_0c | -0.45% | -3.0% | -5.9% | 61 kHz |
 | ff_1v32_70c | -0.01% | -0.28% | -1.6% | 153 kHz |
 
-Note that these are regular trains of eight hits. Hits that arrive at random, at the same mean rate, were not simulated on the transistor channel. The channel model's record of pile-up (Channel model, section Pile-up) sends 200 hits at Poisson times through the Verilog-A model and gives the rate for a 1% shift of the mean peak as 127 kHz at tt_1v20_27c, 108 kHz at ss_1v08_0c and 213 kHz at ff_1v32_70c. That figure comes from the model, not the transistors.
+Note that these are regular trains of eight hits. Hits that arrive at random, at the same mean rate, were not simulated on the transistor channel. The channel model's record of pile-up (Channel model, section Pile-up, run M) sends 200 hits at Poisson times through the Verilog-A model, once for each of five seeds. The mean peak of such a draw is set by the few pairs that land within a peaking time of each other, so the rate at which it first moves by 1% spreads widely from draw to draw: 20 to 127 kHz at tt_1v20_27c (mean 54 kHz, sigma 45 kHz), 20 to 108 kHz at ss_1v08_0c (48 ± 37 kHz) and 20 to 213 kHz at ff_1v32_70c (75 ± 80 kHz), where 20 kHz, the lowest rate of the record, means that the draw had already moved by 1% there. At 20 kHz the mean over the five draws is +0.7 ± 1.3% at tt_1v20_27c. These figures come from the model, not the transistors.
 
 ### Sensor leakage
 
@@ -182,6 +192,8 @@ Every run below was made on 2026-12-25 at the three corners tt_1v20_27c, ss_1v08
 |---|---|---|
 | P | `make plots`, which runs `signoff sim signoff/moolark.toml BENCH --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j N --out build/plots/BENCH` for the pulse, linearity, noise, stability and channel benches (N is SIGNOFF_JOBS, 2 by default and 1 in these runs) | bias with Rcn at 55 kOhm |
 | S | `make studies`, which runs the same command into build/studies/BENCH for the baseline_return, pileup, leakage, power and pseudo benches, and the noise bench with `--at cdet=0.5p,1p,2p` into build/studies/noise_cdet | bias with Rcn at 55 kOhm |
+| E | the early-hit study of `make studies`, `signoff sim signoff/moolark.toml channel --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 --at tq=12.7u,13.5u,17.5u,30u -j 2 --out build/studies/early_hit` (25 minutes on two cores) | bias with Rcn at 55 kOhm, shaper with its feedback switch |
+| M | `make model-run model-pileup`, the model fitted at each corner and its pile-up record over five seeds (Channel model, sections Fit and Pile-up) | bias with Rcn at 55 kOhm, shaper with its feedback switch |
 | SO | the sign-off run, `signoff run signoff/moolark.toml -j 6` (what `make signoff` runs, on six cores), with 10 mismatch samples at tt_1v20_27c for the shared-node row; last line `SIGNOFF PASS moolark: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` | bias with Rcn at 55 kOhm |
 
 The runs' folders are not kept in the project. `make plots` and `make studies` remake them, and a run that is already there is not repeated.

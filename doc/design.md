@@ -83,4 +83,4 @@ From the sign-off run of 2026-12-25 (`signoff run signoff/moolark.toml -j 6`, ex
 | ss_1v08_0c | -0.54 | -0.11 | 0.38 |
 | ff_1v32_70c | 2.52 | -1.21 | 6.54 |
 
-Before the mend the baseline was 5.0 mV off 1 us after DONE at tt (schematic CSA), and the channel was ready about 10 us after DONE. At tt the channel is now ready when DONE rises. At ff_1v32_70c what remains is the reset's own settling after the switches open. The baseline overshoots there and crosses back through its settled level, and with the cascode reference at 55k it stays outside 1% until 6.5 us after DONE (1.29 us with 60k, when it was -0.97% at DONE + 5 us). Covering it with a longer RELEASE state would take two more clock cycles and bring calibration to the specification's limit of 12, so we left it and state the time in the datasheet, as the design review allows.
+Before the mend the baseline was 5.0 mV off 1 us after DONE at tt (schematic CSA), and the channel was ready about 10 us after DONE. At tt the channel is now ready when DONE rises. At ff_1v32_70c what remains is the reset's own settling after the switches open. The baseline overshoots there and crosses back through its settled level, and with the cascode reference at 55k it stays outside 1% until 6.5 us after DONE (1.29 us with 60k, when it was -0.97% at DONE + 5 us). Both come from the channel bench of a sign-off run of 2026-12-25, `signoff run signoff/moolark.toml -j 6` on the extracted CSA, the first on the drawn core with 60k and the second on the final bias. A hit itself reads within 1% from 5 us after DONE at every corner (datasheet, Ready after DONE, run E). Covering it with a longer RELEASE state would take two more clock cycles and bring calibration to the specification's limit of 12, so we left it and state the time in the datasheet, as the design review allows.

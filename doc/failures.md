@@ -102,7 +102,7 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Linearity bench out of time at ff_1v32_70c.** Once the CSA was extracted, the linearity bench at ff_1v32_70c ran for more than 30 minutes and gave no value in the sign-off run, which then failed. Each transient took about 290 s there against about 70 s at 1 ns steps, on a copy of the same deck. Fix: the pulse, linearity and noise benches step at 1 ns instead of 0.2 ns, which moves the 8 and 10 fC peaks at ff_1v32_70c by 0.2%.
 
-**INL at the fast crossing with wcs passives.** `make crossings` gave an INL of 1.10% at ff_1v32_70c_wcs against the specification's 1.0%. The gain rose with charge there, from 12.6 mV/fC at 0.5 fC to 14.5 mV/fC at 10 fC. An operating point at that crossing showed the nMOS cascode in its linear region, with the CSA output at 0.288 V and the input drain at 0.201 V, so the loop gain rose as the output rose with a hit. Edited copies of the linearity deck confirmed it: 10 nA less reset hold gave 1.02%, while a bench current of 0.5 or 1 uA pulled from the cascode gate gave 0.62% and 0.58%. Fix: the cascode reference resistor in the bias cell went from 60k to 55k. At 40k the input nMOS's drain fell to 0.11 V and the ENC at ff_1v32_70c rose to 203.6 e- (extracted CSA), and at 50k the ENC at the ff_1v08_70c crossing was 199.0 e-. At 55k the INL at ff_1v32_70c_wcs is 0.86% and the ENC 189.7 e- at ff_1v32_70c and 193.3 e- at ff_1v08_70c (signoff sim, one corner each, 2026-12-25, extracted CSA). The change also lengthened the time from DONE until a hit reads within 1% at ff_1v32_70c, from 1.29 to 6.54 us (channel bench of the sign-off run of 2026-12-25, extracted CSA), because the baseline's undershoot at DONE + 5 us grew from -0.97% to -1.21%. That time is stated in the datasheet and was not mended.
+**INL at the fast crossing with wcs passives.** `make crossings` gave an INL of 1.10% at ff_1v32_70c_wcs against the specification's 1.0%. The gain rose with charge there, from 12.6 mV/fC at 0.5 fC to 14.5 mV/fC at 10 fC. An operating point at that crossing showed the nMOS cascode in its linear region, with the CSA output at 0.288 V and the input drain at 0.201 V, so the loop gain rose as the output rose with a hit. Edited copies of the linearity deck confirmed it: 10 nA less reset hold gave 1.02%, while a bench current of 0.5 or 1 uA pulled from the cascode gate gave 0.62% and 0.58%. Fix: the cascode reference resistor in the bias cell went from 60k to 55k. At 40k the input nMOS's drain fell to 0.11 V and the ENC at ff_1v32_70c rose to 203.6 e- (extracted CSA), and at 50k the ENC at the ff_1v08_70c crossing was 199.0 e-. At 55k the INL at ff_1v32_70c_wcs is 0.86% and the ENC 189.7 e- at ff_1v32_70c and 193.3 e- at ff_1v08_70c (signoff sim, one corner each, 2026-12-25, extracted CSA). The change also lengthened the time from DONE until a hit reads within 1% at ff_1v32_70c, from 1.29 us (channel bench of the sign-off run of the drawn core on 2026-12-25, `signoff run signoff/moolark.toml -j 6`, extracted CSA, cascode reference at 60k) to 6.54 us (channel bench of the sign-off run SO of the datasheet, cascode reference at 55k), because the baseline's undershoot at DONE + 5 us grew from -0.97% to -1.21%. That time is stated in the datasheet and was not mended.
 
 ## Datasheet studies
 
