@@ -138,13 +138,17 @@ echo "channels_failed = $&channels_failed"
 echo "cmp_edges_after_done = $&edges_after"
 echo "vs_err_mv = $&worst_vs_err"
 
-* The column bias feeds all 64 channels, so its power is shared among the channels simulated; with four of
-* them this counts its reference branches 16 times over.
+* The column bias and the logic serve all 64 channels, and the column bias's copies for the channels left out
+* still flow (into the VSS rail at their pitch), so each channel's share is a 64th of what they draw.
 let bias_power = v(vdd) * i(v.xcolumn.vsense_bias)
 meas tran power_bias avg bias_power from=t_power_from to=t_power_to
+let logic_power = v(vdd) * i(v.xcolumn.vsense_logic)
+meas tran power_logic avg logic_power from=t_power_from to=t_power_to
 let power_bias_uw = power_bias * 1e6
+let power_logic_uw = power_logic * 1e6
 echo "power_bias_uw = $&power_bias_uw"
-let power_per_channel_uw = (power_sum + power_bias) / count * 1e6
+echo "power_logic_uw = $&power_logic_uw"
+let power_per_channel_uw = (power_sum / count + (power_bias + power_logic) / 64) * 1e6
 echo "power_per_channel_uw = $&power_per_channel_uw"
 
 * spread as the largest less the smallest threshold, and the sample sigma over the channels simulated
