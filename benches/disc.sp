@@ -72,12 +72,9 @@ let bit = 0
 let trial = 0
 let hit_now = 0
 let case = 0
-let b0 = 0
-let b1 = 0
-let b2 = 0
-let b3 = 0
-let b4 = 0
-let b5 = 0
+let k = 0
+let level = 0
+let offset = 0
 let offsets = 0*vector(3)
 let offsets[1] = -0.004
 let offsets[2] = 0.004
@@ -118,23 +115,18 @@ alter vservo dc = 0
 
 * six-step search at each bench offset, a bit kept while HIT is high, then the trip point at the code found
 while case < 3
-  alter vos dc = offsets[case]
+  let offset = offsets[case]
+  alter vos dc = $&offset
   let code = 0
   let bit = 5
   while bit >= 0
     let trial = code + 2^bit
-    let b0 = trial - 2*floor(trial/2)
-    let b1 = floor(trial/2) - 2*floor(trial/4)
-    let b2 = floor(trial/4) - 2*floor(trial/8)
-    let b3 = floor(trial/8) - 2*floor(trial/16)
-    let b4 = floor(trial/16) - 2*floor(trial/32)
-    let b5 = floor(trial/32)
-    alter vb0 dc = $&b0 * $&vhigh
-    alter vb1 dc = $&b1 * $&vhigh
-    alter vb2 dc = $&b2 * $&vhigh
-    alter vb3 dc = $&b3 * $&vhigh
-    alter vb4 dc = $&b4 * $&vhigh
-    alter vb5 dc = $&b5 * $&vhigh
+    let k = 0
+    while k < 6
+      let level = (floor(trial/2^k) - 2*floor(trial/2^(k+1))) * vhigh
+      alter vb$&k dc = $&level
+      let k = k + 1
+    end
     op
     let hit_now = v(hit) gt half
     destroy
@@ -144,18 +136,12 @@ while case < 3
     let bit = bit - 1
   end
   let codes[case] = code
-  let b0 = code - 2*floor(code/2)
-  let b1 = floor(code/2) - 2*floor(code/4)
-  let b2 = floor(code/4) - 2*floor(code/8)
-  let b3 = floor(code/8) - 2*floor(code/16)
-  let b4 = floor(code/16) - 2*floor(code/32)
-  let b5 = floor(code/32)
-  alter vb0 dc = $&b0 * $&vhigh
-  alter vb1 dc = $&b1 * $&vhigh
-  alter vb2 dc = $&b2 * $&vhigh
-  alter vb3 dc = $&b3 * $&vhigh
-  alter vb4 dc = $&b4 * $&vhigh
-  alter vb5 dc = $&b5 * $&vhigh
+  let k = 0
+  while k < 6
+    let level = (floor(code/2^k) - 2*floor(code/2^(k+1))) * vhigh
+    alter vb$&k dc = $&level
+    let k = k + 1
+  end
   alter vservo dc = 1
   op
   let residuals[case] = v(disc_in) - v(out) - offsets[case]
@@ -167,18 +153,12 @@ alter vos dc = 0
 
 * threshold after calibration: the code found without a bench offset, CAL low
 let code = codes[0]
-let b0 = code - 2*floor(code/2)
-let b1 = floor(code/2) - 2*floor(code/4)
-let b2 = floor(code/4) - 2*floor(code/8)
-let b3 = floor(code/8) - 2*floor(code/16)
-let b4 = floor(code/16) - 2*floor(code/32)
-let b5 = floor(code/32)
-alter vb0 dc = $&b0 * $&vhigh
-alter vb1 dc = $&b1 * $&vhigh
-alter vb2 dc = $&b2 * $&vhigh
-alter vb3 dc = $&b3 * $&vhigh
-alter vb4 dc = $&b4 * $&vhigh
-alter vb5 dc = $&b5 * $&vhigh
+let k = 0
+while k < 6
+  let level = (floor(code/2^k) - 2*floor(code/2^(k+1))) * vhigh
+  alter vb$&k dc = $&level
+  let k = k + 1
+end
 alter vcal dc = 0
 alter vservo dc = 1
 op
@@ -194,12 +174,11 @@ alter vcal dc = $&vhigh
 alter @vcal[pwl] = [ 0 $&vhigh 1 $&vhigh ]
 alter @vos[pwl] = [ 0 -0.1 1 -0.1 ]
 alter vos dc = -0.1
-alter vb0 dc = 0
-alter vb1 dc = 0
-alter vb2 dc = 0
-alter vb3 dc = 0
-alter vb4 dc = 0
-alter vb5 dc = 0
+let k = 0
+while k < 6
+  alter vb$&k dc = 0
+  let k = k + 1
+end
 save xdisc.vth xdisc.vref_buf
 option chgtol=1e-13 trtol=20
 tran 20n 64u 0 100n
@@ -231,24 +210,14 @@ let settle_lsb = vecmax(abs(drift)) / lsb
 
 * calibrated channel at the code found: CAL falls at 1 us, then 2 fC at 6 us and 0.5 fC at 10 us
 alter @vcal[pwl] = [ 0 $&vhigh 1u $&vhigh 1.02u 0 ]
-let bv0 = b0 * vhigh
-let bv1 = b1 * vhigh
-let bv2 = b2 * vhigh
-let bv3 = b3 * vhigh
-let bv4 = b4 * vhigh
-let bv5 = b5 * vhigh
-alter @vb0[pulse] = [ $&bv0 $&bv0 0 20n 20n 1 2 ]
-alter @vb1[pulse] = [ $&bv1 $&bv1 0 20n 20n 1 2 ]
-alter @vb2[pulse] = [ $&bv2 $&bv2 0 20n 20n 1 2 ]
-alter @vb3[pulse] = [ $&bv3 $&bv3 0 20n 20n 1 2 ]
-alter @vb4[pulse] = [ $&bv4 $&bv4 0 20n 20n 1 2 ]
-alter @vb5[pulse] = [ $&bv5 $&bv5 0 20n 20n 1 2 ]
-alter vb0 dc = $&bv0
-alter vb1 dc = $&bv1
-alter vb2 dc = $&bv2
-alter vb3 dc = $&bv3
-alter vb4 dc = $&bv4
-alter vb5 dc = $&bv5
+let k = 0
+while k < 6
+  let level = (floor(code/2^k) - 2*floor(code/2^(k+1))) * vhigh
+  set source = vb$&k
+  alter $source pulse = [ $&level $&level 0 20n 20n 1 2 ]
+  alter $source dc = $&level
+  let k = k + 1
+end
 save out disc_in hit vdisc#branch vibias#branch vithr#branch
 tran 5n 14u 0 20n
 let supply = -i(vdisc) + i(vibias) + i(vithr)
