@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
 BUILD := build
-LEAVES := moolark_csa moolark_shaper moolark_bias moolark_dac moolark_cmp
+LEAVES := moolark_csa moolark_shaper moolark_bias moolark_dac moolark_cmp moolark_colbias
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
 XSCHEM_FLAGS := --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
