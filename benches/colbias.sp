@@ -1,4 +1,4 @@
-moolark colbias: copy spread, mean and supply current of the column bias into loads like its pins'
+moolark colbias: copy spread, means and supply current of the column bias, into loads like the pins it feeds
 .param ithr=0.3u
 
 * the channel's reference input (moolark_bias: four 4u/4u diodes and the enable switch, off), and
@@ -27,16 +27,16 @@ xcolbias vdd 0 iref ithr iref0 iref1 iref2 iref3 iref4 iref5 iref6 iref7 iref8 i
 + iref13 iref14 iref15 iref16 iref17 iref18 iref19 iref20 iref21 iref22 iref23 iref24 iref25 iref26 iref27
 + iref28 iref29 iref30 iref31 iref32 iref33 iref34 iref35 iref36 iref37 iref38 iref39 iref40 iref41 iref42
 + iref43 iref44 iref45 iref46 iref47 iref48 iref49 iref50 iref51 iref52 iref53 iref54 iref55 iref56 iref57
-+ iref58 iref59 iref60 iref61 iref62 iref63 ibias0 ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 ibias8
-+ ibias9 ibias10 ibias11 ibias12 ibias13 ibias14 ibias15 ibias16 ibias17 ibias18 ibias19 ibias20 ibias21
-+ ibias22 ibias23 ibias24 ibias25 ibias26 ibias27 ibias28 ibias29 ibias30 ibias31 ibias32 ibias33 ibias34
-+ ibias35 ibias36 ibias37 ibias38 ibias39 ibias40 ibias41 ibias42 ibias43 ibias44 ibias45 ibias46 ibias47
-+ ibias48 ibias49 ibias50 ibias51 ibias52 ibias53 ibias54 ibias55 ibias56 ibias57 ibias58 ibias59 ibias60
-+ ibias61 ibias62 ibias63 ithr0 ithr1 ithr2 ithr3 ithr4 ithr5 ithr6 ithr7 ithr8 ithr9 ithr10 ithr11 ithr12
-+ ithr13 ithr14 ithr15 ithr16 ithr17 ithr18 ithr19 ithr20 ithr21 ithr22 ithr23 ithr24 ithr25 ithr26 ithr27
-+ ithr28 ithr29 ithr30 ithr31 ithr32 ithr33 ithr34 ithr35 ithr36 ithr37 ithr38 ithr39 ithr40 ithr41 ithr42
-+ ithr43 ithr44 ithr45 ithr46 ithr47 ithr48 ithr49 ithr50 ithr51 ithr52 ithr53 ithr54 ithr55 ithr56 ithr57
-+ ithr58 ithr59 ithr60 ithr61 ithr62 ithr63 moolark_colbias
++ iref58 iref59 iref60 iref61 iref62 iref63 ithr0 ithr1 ithr2 ithr3 ithr4 ithr5 ithr6 ithr7 ithr8 ithr9 ithr10
++ ithr11 ithr12 ithr13 ithr14 ithr15 ithr16 ithr17 ithr18 ithr19 ithr20 ithr21 ithr22 ithr23 ithr24 ithr25
++ ithr26 ithr27 ithr28 ithr29 ithr30 ithr31 ithr32 ithr33 ithr34 ithr35 ithr36 ithr37 ithr38 ithr39 ithr40
++ ithr41 ithr42 ithr43 ithr44 ithr45 ithr46 ithr47 ithr48 ithr49 ithr50 ithr51 ithr52 ithr53 ithr54 ithr55
++ ithr56 ithr57 ithr58 ithr59 ithr60 ithr61 ithr62 ithr63 ibias0 ibias1 ibias2 ibias3 ibias4 ibias5 ibias6
++ ibias7 ibias8 ibias9 ibias10 ibias11 ibias12 ibias13 ibias14 ibias15 ibias16 ibias17 ibias18 ibias19 ibias20
++ ibias21 ibias22 ibias23 ibias24 ibias25 ibias26 ibias27 ibias28 ibias29 ibias30 ibias31 ibias32 ibias33
++ ibias34 ibias35 ibias36 ibias37 ibias38 ibias39 ibias40 ibias41 ibias42 ibias43 ibias44 ibias45 ibias46
++ ibias47 ibias48 ibias49 ibias50 ibias51 ibias52 ibias53 ibias54 ibias55 ibias56 ibias57 ibias58 ibias59
++ ibias60 ibias61 ibias62 ibias63 moolark_colbias
 
 xl0 iref0 ibias0 ithr0 0 colbias_load
 xl1 iref1 ibias1 ithr1 0 colbias_load

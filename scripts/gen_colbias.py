@@ -46,7 +46,7 @@ WIRE_LOADS = [*[(bank[key], "150f") for bank in BANKS for key in ("gate", "casco
 
 def ports():
     return [("iopin", "VDD"), ("iopin", "VSS"), ("iopin", "IREF"), ("iopin", "ITHR"),
-            *[("iopin", f"{bank['stem']}{k}") for bank in BANKS for k in range(CHANNELS)]]
+            *[("iopin", f"{stem}{k}") for stem in ("IREF", "ITHR", "IBIAS") for k in range(CHANNELS)]]
 
 
 def bus(name, count):

@@ -48,7 +48,7 @@ def test_copy_drives_its_own_pin():
 
 def test_symbol_has_every_pin_once():
     pins = re.findall(r"\{name=(\S+) dir=", gen_colbias.symbol())
-    expected = ["VDD", "VSS", "IREF", "ITHR"] + [f"{stem}{k}" for stem in ("IREF", "IBIAS", "ITHR")
+    expected = ["VDD", "VSS", "IREF", "ITHR"] + [f"{stem}{k}" for stem in ("IREF", "ITHR", "IBIAS")
                                                   for k in range(64)]
     assert sorted(pins) == sorted(expected)
 
