@@ -140,7 +140,7 @@ def column(name, pitches, channels, logic):
 
     # rails
     lines.append("* rails, fed from both ends")
-    for rail, pin, tap in (("vdd", "VDD", "rvdd"), ("vss", "VSS", "pvss")):
+    for rail, pin, tap in (("vdd", "VDD", "vdd"), ("vss", "VSS", "pvss")):
         lines.append(f"r{rail}_start {pin} {tap}0 {ohms(RAIL_OHMS / 2)}")
         for k in range(1, pitches):
             lines.append(f"r{rail}{k} {tap}{k - 1} {tap}{k} {ohms(RAIL_OHMS)}")
@@ -156,14 +156,14 @@ def column(name, pitches, channels, logic):
             if k in simulated:
                 continue
             nearest = min((c for c in channels if 0 < c < pitches - 1), key=lambda c: abs(c - k))
-            lines.append(f"fpitch{k} rvdd{k} pvss{k} vsense{nearest} 1")
+            lines.append(f"fpitch{k} vdd{k} pvss{k} vsense{nearest} 1")
         lines.append("")
 
     # pixels
     for index, k in enumerate(channels):
         distance = (k + 0.5) * LINE_FARADS
         lines.append(f"* channel {k}")
-        lines.append(f"vsense{k} rvdd{k} pvdd{k} 0")
+        lines.append(f"vsense{k} vdd{k} pvdd{k} 0")
         pixel_ports = [f"pvdd{k}", f"pvss{k}", pins_in[index], f"out{k}", f"iref{k}", f"ithr{k}", f"ibias{k}",
                        f"en{k}", f"clk{k}", f"cal{k}", f"cmpen{k}", *code_nets("code", k), f"dec{k}",
                        *code_nets("thr", k), pins_hit[index]]

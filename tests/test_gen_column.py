@@ -62,7 +62,7 @@ def test_each_channel_gets_its_own_copies():
         assert (copies[k], copies[64 + k], copies[128 + k]) == (f"iref{k}", f"ithr{k}", f"ibias{k}")
         pixel = element(text, f"xpixel{k}")
         assert pixel[1:8] == [f"pvdd{k}", f"pvss{k}", f"IN{k}", f"out{k}", f"iref{k}", f"ithr{k}", f"ibias{k}"]
-        assert element(text, f"vsense{k}")[1:3] == [f"rvdd{k}", f"pvdd{k}"]
+        assert element(text, f"vsense{k}")[1:3] == [f"vdd{k}", f"pvdd{k}"]
     assert copies[5] == copies[69] == copies[133] == "pvss5"
 
 
@@ -72,7 +72,7 @@ def test_ci_column_keeps_every_pitch_of_the_rails():
     assert len(rails) == 2 * 65
     sources = {line.split()[0]: line.split() for line in joined(text) if line.startswith("fpitch")}
     assert len(sources) == 60
-    assert sources["fpitch1"][1:] == ["rvdd1", "pvss1", "vsense31", "1"]
+    assert sources["fpitch1"][1:] == ["vdd1", "pvss1", "vsense31", "1"]
     assert sources["fpitch30"][3] == "vsense31" and sources["fpitch33"][3] == "vsense32"
     assert sources["fpitch62"][3] == "vsense32"
 
