@@ -117,6 +117,7 @@ def column(name, pitches, channels, logic):
 
     # logic
     lines.append("* calibration logic and the drivers of CLK and EN")
+    lines.append("* The logic's own strong buffers drive the CAL and CMP_EN trunks.")
     lines.append("vsense_logic VDD logic_vdd 0")
     logic_ports = ["logic_vdd", "VSS", "CLK", "EN", "DONE", "cal", "cmp_en",
                    *[f"dec{k}" for k in channels], *[pins_hit[i] for i in range(len(channels))],
