@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Generate the column netlists: spice/moolark_column_N.spice for N channels and spice/moolark_column_ci.spice."""
+"""Generate the column netlists: the four-channel column for CI (spice/moolark_column_ci.spice), the four quarters of
+the 64-channel column (spice/moolark_column_quarterQ.spice), and a whole column of N channels on request."""
 
 import argparse
 from pathlib import Path
@@ -9,6 +10,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 BIAS_COPIES = 64
 CI_CHANNELS = (0, 31, 32, 63)
+
+# One d_cosim instance carries the logic of at most 17 channels in ngspice (see scripts/gen_column_logic.py), so
+# the 64-channel column runs as four quarters of 16 simulated channels, each with the rest drawing their current.
+QUARTER = 16
 CODE_BITS = 6
 
 # Floor plan. The channels sit on a 250 um pitch, an estimate from the drawn CSA (23,248 um2) and the other
@@ -189,11 +194,16 @@ def ci_column():
     return column("moolark_column_ci", BIAS_COPIES, list(CI_CHANNELS), f"moolark_column_logic_{len(CI_CHANNELS)}")
 
 
+def quarter_column(quarter):
+    channels = list(range(quarter * QUARTER, (quarter + 1) * QUARTER))
+    return column(f"moolark_column_quarter{quarter}", BIAS_COPIES, channels, f"moolark_column_logic_{QUARTER}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--channels", type=int, action="append",
-                        help=f"write the full column of this many channels (1 to {BIAS_COPIES}); "
-                             "without it, the committed columns are written")
+                        help=f"write the whole column of this many channels (1 to {BIAS_COPIES}, within what one "
+                             "logic instance carries); without it, the committed columns are written")
     parser.add_argument("--folder", type=Path, default=ROOT / "spice")
     arguments = parser.parse_args()
 
@@ -205,8 +215,9 @@ def main():
             except ValueError as error:
                 parser.error(str(error))
     else:
-        outputs["moolark_column_64.spice"] = full_column(64)
         outputs["moolark_column_ci.spice"] = ci_column()
+        for quarter in range(BIAS_COPIES // QUARTER):
+            outputs[f"moolark_column_quarter{quarter}.spice"] = quarter_column(quarter)
     for file_name, text in outputs.items():
         (arguments.folder / file_name).write_text(text)
 

@@ -32,8 +32,10 @@ def element(text, name):
 
 
 def test_committed_netlists_are_the_script_output():
-    assert (ROOT / "spice" / "moolark_column_64.spice").read_text() == gen_column.full_column(64)
     assert (ROOT / "spice" / "moolark_column_ci.spice").read_text() == gen_column.ci_column()
+    for quarter in range(4):
+        path = ROOT / "spice" / f"moolark_column_quarter{quarter}.spice"
+        assert path.read_text() == gen_column.quarter_column(quarter)
 
 
 def test_rail_drop_known_answer():
@@ -75,6 +77,18 @@ def test_ci_column_keeps_every_pitch_of_the_rails():
     assert sources["fpitch1"][1:] == ["vdd1", "pvss1", "vsense31", "1"]
     assert sources["fpitch30"][3] == "vsense31" and sources["fpitch33"][3] == "vsense32"
     assert sources["fpitch62"][3] == "vsense32"
+
+
+def test_quarters_cover_the_column_once():
+    simulated = []
+    for quarter in range(4):
+        text = gen_column.quarter_column(quarter)
+        ports = element(text, ".subckt")
+        assert ports[1] == f"moolark_column_quarter{quarter}"
+        simulated += [int(port[2:]) for port in ports if port.startswith("IN")]
+        assert element(text, "xlogic")[-1] == "moolark_column_logic_16"
+        assert len([line for line in joined(text) if line.startswith("fpitch")]) == 48
+    assert simulated == list(range(64))
 
 
 def test_logic_slices_follow_the_pixels():
