@@ -1,7 +1,7 @@
 *ng_script
-* Column figures after the transient. The deck sets `channels` (the channels it holds) and, for each channel k,
-* fires_k (1, 2 and 3 for the hits at t1, t2 and t3 that must raise HIT, 0 for none of them) and two_k (the time
-* of its 2 fC hit).
+* Column figures after the transient. The deck sets `channels` (the channels it holds), the hit times t1 and t2,
+* istandin (the current of each channel left out) and, for each channel k, fires_k (1 and 2 for the hits at t1 and
+* t2 that must raise HIT, 0 for none) and two_k (the time of its 2 fC hit).
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let times = time
 
@@ -28,6 +28,7 @@ let threshold_high = -1e6
 let threshold_low = 1e6
 let step_low = 1
 let count = 0
+let current_sum = 0
 let threshold_sum = 0
 let threshold_squares = 0
 foreach channel $channels
@@ -49,7 +50,6 @@ foreach channel $channels
   let cmp_edges = 0
   let edges_t1 = 0
   let edges_t2 = 0
-  let edges_t3 = 0
   let edges_elsewhere = 0
   while index < length(times)
     if times[index] > t_done
@@ -64,11 +64,7 @@ foreach channel $channels
           if (moment > t2) and (moment < t2 + t_window)
             let edges_t2 = edges_t2 + 1
           else
-            if (moment > t3) and (moment < t3 + t_window)
-              let edges_t3 = edges_t3 + 1
-            else
-              let edges_elsewhere = edges_elsewhere + 1
-            end
+            let edges_elsewhere = edges_elsewhere + 1
           end
         end
       end
@@ -78,16 +74,14 @@ foreach channel $channels
   let edges_after = edges_after + cmp_edges
   echo "hit_edges_t1_ch{$channel} = $&edges_t1"
   echo "hit_edges_t2_ch{$channel} = $&edges_t2"
-  echo "hit_edges_t3_ch{$channel} = $&edges_t3"
   echo "hit_edges_elsewhere_ch{$channel} = $&edges_elsewhere"
 
   * every hit of 2 fC or more must raise HIT, and 0.5 fC, a neighbour's hit or no hit must not
   let fires = fires_{$channel}
-  let expected_t1 = (fires[0] eq 1) or (fires[1] eq 1) or (fires[2] eq 1)
-  let expected_t2 = (fires[0] eq 2) or (fires[1] eq 2) or (fires[2] eq 2)
-  let expected_t3 = (fires[0] eq 3) or (fires[1] eq 3) or (fires[2] eq 3)
+  let expected_t1 = (fires[0] eq 1) or (fires[1] eq 1)
+  let expected_t2 = (fires[0] eq 2) or (fires[1] eq 2)
   let failed = failed or ((edges_t1 gt 0) ne expected_t1) or ((edges_t2 gt 0) ne expected_t2)
-  let failed = failed or ((edges_t3 gt 0) ne expected_t3) or (edges_elsewhere gt 0)
+  let failed = failed or (edges_elsewhere gt 0)
   echo "failed_ch{$channel} = $&failed"
   let channels_failed = channels_failed + failed
 
@@ -132,6 +126,8 @@ foreach channel $channels
   let power_ch_uw = power_ch * 1e6
   echo "power_ch{$channel}_uw = $&power_ch_uw"
   let power_sum = power_sum + power_ch
+  meas tran current_ch avg i(v.xcolumn.vsense{$channel}) from=t_power_from to=t_power_to
+  let current_sum = current_sum + current_ch
 end
 
 echo "channels_failed = $&channels_failed"
@@ -150,6 +146,13 @@ echo "power_bias_uw = $&power_bias_uw"
 echo "power_logic_uw = $&power_logic_uw"
 let power_per_channel_uw = (power_sum / count + (power_bias + power_logic) / 64) * 1e6
 echo "power_per_channel_uw = $&power_per_channel_uw"
+
+* the DC current that stands for each channel left out, against the simulated channels' mean
+let current_mean = current_sum / count
+let standin_error_pct = 100 * abs(istandin - current_mean) / current_mean
+let current_mean_ua = current_mean * 1e6
+echo "channel_current_ua = $&current_mean_ua"
+echo "standin_error_pct = $&standin_error_pct"
 
 * spread as the largest less the smallest threshold, and the sample sigma over the channels simulated
 let threshold_spread_mv = threshold_high - threshold_low

@@ -31,6 +31,7 @@ RAIL_OHMS = RAIL_SHEET_OHMS * PITCH_UM / RAIL_WIDTH_UM
 # Each channel draws about 100 uA from VDD with its discriminator at tt; the VSS rail carries its three bias
 # copies as well.
 CHANNEL_AMPS = 100e-6
+STANDIN_AMPS = 90e-6
 
 # Signal lines on Metal3. Broadcast lines are 0.5 um wide at 0.103 Ohm/sq (the high corner, 0.088 typical).
 # Every line has about 0.2 fF/um to its neighbours and the substrate, so 50 fF a pitch. A line of one channel
@@ -96,7 +97,8 @@ def column(name, pitches, channels, logic):
              f"* also have {TRUNK_OHMS:.4g} Ohm a pitch.", ""]
 
     ports = ["VDD", "VSS", "IREF", "ITHR", "CLK", "EN", "DONE", *pins_in, *pins_hit]
-    lines += wrap([".subckt", name, *ports])
+    parameters = ["params:", f"istandin={STANDIN_AMPS * 1e6:g}u"] if pitches > len(channels) else []
+    lines += wrap([".subckt", name, *ports, *parameters])
     lines.append("")
 
     # column bias
@@ -155,14 +157,11 @@ def column(name, pitches, channels, logic):
 
     # channels left out
     if pitches > len(channels):
-        lines.append("* Each pitch left out draws the supply current of the nearest simulated middle channel, "
-                     "DC and")
-        lines.append("* switching alike, so the simulated channels see the drop of the full column.")
+        lines.append("* Each pitch left out draws istandin, a channel's DC supply current at the corner, which the")
+        lines.append("* bench gives, so the simulated channels see the drop of the full column.")
         for k in range(pitches):
-            if k in simulated:
-                continue
-            nearest = min((c for c in channels if 0 < c < pitches - 1), key=lambda c: abs(c - k))
-            lines.append(f"fpitch{k} vdd{k} pvss{k} vsense{nearest} 1")
+            if k not in simulated:
+                lines.append(f"ipitch{k} vdd{k} pvss{k} {{istandin}}")
         lines.append("")
 
     # pixels

@@ -52,7 +52,7 @@ def test_ports_of_both_columns():
     assert full[9:] == [f"IN{k}" for k in range(64)] + [f"HIT{k}" for k in range(64)]
     ci = element(gen_column.ci_column(), ".subckt")
     assert ci[1:] == ["moolark_column_ci", "VDD", "VSS", "IREF", "ITHR", "CLK", "EN", "DONE",
-                      "IN0", "IN31", "IN32", "IN63", "HIT0", "HIT31", "HIT32", "HIT63"]
+                      "IN0", "IN31", "IN32", "IN63", "HIT0", "HIT31", "HIT32", "HIT63", "params:", "istandin=90u"]
 
 
 def test_each_channel_gets_its_own_copies():
@@ -72,11 +72,10 @@ def test_ci_column_keeps_every_pitch_of_the_rails():
     text = gen_column.ci_column()
     rails = [line.split() for line in joined(text) if re.fullmatch(r"rv(dd|ss)(\d+|_start|_end)", line.split()[0])]
     assert len(rails) == 2 * 65
-    sources = {line.split()[0]: line.split() for line in joined(text) if line.startswith("fpitch")}
+    sources = {line.split()[0]: line.split() for line in joined(text) if line.startswith("ipitch")}
     assert len(sources) == 60
-    assert sources["fpitch1"][1:] == ["vdd1", "pvss1", "vsense31", "1"]
-    assert sources["fpitch30"][3] == "vsense31" and sources["fpitch33"][3] == "vsense32"
-    assert sources["fpitch62"][3] == "vsense32"
+    assert sources["ipitch1"][1:] == ["vdd1", "pvss1", "{istandin}"]
+    assert "ipitch31" not in sources and sources["ipitch62"][1:3] == ["vdd62", "pvss62"]
 
 
 def test_quarters_cover_the_column_once():
@@ -87,7 +86,7 @@ def test_quarters_cover_the_column_once():
         assert ports[1] == f"moolark_column_quarter{quarter}"
         simulated += [int(port[2:]) for port in ports if port.startswith("IN")]
         assert element(text, "xlogic")[-1] == "moolark_column_logic_16"
-        assert len([line for line in joined(text) if line.startswith("fpitch")]) == 48
+        assert len([line for line in joined(text) if line.startswith("ipitch")]) == 48
     assert simulated == list(range(64))
 
 

@@ -111,3 +111,33 @@ These notes come from the study and plot runs of 2026-12-25 (`make studies` and 
 **Pile-up bench lost its times.** The first pile-up deck computed the measurement window of each hit train from the period after the transient had run. Vectors made by `let` belong to the plot that is current, so the period, made in the plot before the transient, was not visible in the new one and every measure failed. Fix: the times are computed before `tran` and carried in `set` variables.
 
 **make plots stopped at a missed row.** `signoff sim` exits 1 when a row misses at any corner, so the first `make plots` stopped after the noise bench, whose ENC missed at ff_1v32_70c with the cascode reference resistor then at 40k, and drew nothing. Fix: the plot and study rules keep a run that has written its figures and print the end of its log, and a run that wrote nothing still fails, as does a plot whose files are missing.
+
+## The column
+
+These come from the work on the 64-channel column: the discriminator, the column bias, the controller and the column benches, at tt_1v20_27c on schematic netlists unless a corner is named.
+
+**nMOS copies high in weak inversion.** In both the column bias and the discriminator, uncascoded nMOS copies at tens to hundreds of nA carried far more than their input: a 4u/4u copy at 0.1 uA carried 1.11 to 1.51 times its input between 0.3 and 0.9 V of drain, and the discriminator's copies came out about 20% high even at L of 8 to 10 um. The kit's nMOS current rises with VDS at these densities. Fix: every nMOS mirror is cascoded, in the discriminator from a stacked diode on IBIAS.
+
+**Wide-swing cascode starved at ff.** A resistor-biased cascode on the column bias's input left the input diode only 0.11 V of VGS at 25 nA at ff_1v32_70c, so the input cascode went linear and the ITHR copies read up to 7% high at 0.05 uA. Fix: a plain cascode mirror, which leaves a systematic error within 0.2%.
+
+**Slow ITHR copies at start-up.** With an 8-unit reference the ITHR copies took 12.7 us to settle within 1% at 0.1 uA. Fix: a 16-unit reference; the copies are within 2% by 10 us and 0.4% by 20 us, with an overshoot to about twice their value at 2 to 3 us.
+
+**Threshold resistor too large for the ITHR source.** With R_th at 250 kOhm, a 1 fC threshold needed less ITHR than the bench's 10 MOhm source resistance alone carries. Fix: R_th at 62.5 kOhm, with the ITHR pin current passed straight through it, so the discriminator adds no mirror spread of its own.
+
+**Discriminator too slow for 2 fC.** With a large second-stage device the comparator's first stage moved so slowly that 2 fC hits were missed. Fix: a 0.5/1 um second stage and a clamp on the first stage's output, which bring the delay at 2 fC to 67 to 78 ns over the corners (disc bench).
+
+**VREF buffer ringing.** With a 66 fF Miller capacitor the discriminator's VREF buffer oscillated by 35 mV after CAL fell; at 0.2 pF it still rang by 2.4 mV. Fix: 0.39 pF with a 110 kOhm zero resistor.
+
+**HIT chattering on a shared bias line.** With one pMOS bias line for the buffer and the comparator, each comparator decision moved vth by up to 1.6 mV, and HIT chattered over about six codes; with the output stage alone on the tail's line the trip point still drifted 0.5 mV after each decision. Fix: separate lines for the buffer, the comparator's tail and its output stage, with 0.5 pF on the first two.
+
+**Trip point by a DC sweep.** A fine .dc sweep of OUT at the trip point stopped with "timestep too small" when CAL was low. Fix: the disc bench finds the trip point with an operating point in which a bench servo holds HIT at half VDD.
+
+**d_cosim ports not in declaration order.** Verilator's model header, which ngspice's d_cosim shim follows, sorts ports by the size of their C type (8, 16 and 32 bits) and keeps the declaration order only within a size. The first 17- and 18-channel smoke runs came back with scrambled codes, while 4 and 64 channels happened to work. Fix: the generator orders the bridge bits the same way, and a test checks that order against the headers of each built library.
+
+**XSPICE instance line too long.** ngspice reads an XSPICE instance into a table of 512 tokens without a bound check, two for each connection and 15 more. Past 398 connections the run crashed at once, and a 28-channel instance of 397 connections finished its transient and then crashed in a measure. A 64-channel d_cosim instance needs 901 connections, and two instances of one library, even from two copies of the file, crash too. Fix: one instance carries at most 17 channels, so `make column-full` runs the column as four quarters of 16 channels, each with the others' supply current on its rails.
+
+**Column bench too slow.** The first four-channel column bench saved every node, and after 35 minutes of CPU it had not passed 110 us, at 1.9 GB. A one-channel column took 291 s for 14 us where the channel bench takes 96 s: the column bias's 192 copies cost 113 s of it, and the discriminator and the lines 50% more timepoints. Fix: the column benches save only the nodes that their figures read, run with KLU (244 s for the one-channel case) and let the step grow to 10 us in the 4 ms tail.
+
+**Supply spikes at the falling clock edges.** While the comparators are clocked every channel draws about 470 uA for a few ns at each falling CLK edge, when the codes change, and on the purely resistive rails the middle channels saw peaks of 60 mV at tt, 81 mV at ff and 39 mV at ss, above 20 mV for about 3 ns (column start-up runs with stand-ins for the discriminator and the logic). These are left as they are, since the decisions come half a cycle later; the rails have no decoupling capacitance modelled.
+
+**The logic bench exits zero on failure (R12).** With a planted fault the Verilator bench printed its failures and exited 0. Making it exit 1 made signoff count the planted logic fault as a run that could not be made, not as a caught fault. Fix: `make logic` exits non-zero on a failed check, and the sign-off's logic bench runs `make logic-figures`, which passes the failure count on as a figure.
