@@ -85,12 +85,11 @@ foreach channel $channels
   echo "failed_ch{$channel} = $&failed"
   let channels_failed = channels_failed + failed
 
-  * 2 fC peak from the settled baseline
+  * 2 fC peak from the baseline just before it
   let t_two = two_{$channel}
-  let t_base_from = t_two - 2u
   let t_base_to = t_two - 0.1u
   let t_peak_to = t_two + 2u
-  meas tran out_base avg v(xcolumn.out{$channel}) from=t_base_from to=t_base_to
+  meas tran out_base find v(xcolumn.out{$channel}) at=t_base_to
   meas tran out_low min v(xcolumn.out{$channel}) from=t_two to=t_peak_to
   let peak_2fc = 1000 * (out_base - out_low)
   echo "peak_2fc_ch{$channel}_mv = $&peak_2fc"

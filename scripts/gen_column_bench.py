@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CHANNELS = 64
 CI_CHANNELS = (0, 31, 32, 63)
 QUARTER = 16
-HIT_TIMES = (30e-6, 55e-6)
+HIT_TIMES = (46e-6, 71e-6)
 
 # Each channel plays one role, by its place in the column: the charge of its hits at the two times, in fC (0 for
 # none). Every channel takes 2 fC once, and a channel with 10 fC at the first time has a neighbour with no hit
@@ -59,7 +59,7 @@ def deck(quarter=None):
     channels = CI_CHANNELS if ci else tuple(range(quarter * QUARTER, (quarter + 1) * QUARTER))
     subcircuit = "moolark_column_ci" if ci else f"moolark_column_quarter{quarter}"
     logic = f"moolark_column_logic_{len(channels)}"
-    stop = "4m" if ci else "85u"
+    stop = "4m" if ci else "100u"
     what = ("channels 0, 31, 32 and 63" if ci else f"channels {channels[0]} to {channels[-1]}") + " of 64"
     lines = [
         f"moolark column: {what} with the shared logic, calibration, hits and thresholds",
@@ -78,17 +78,19 @@ def deck(quarter=None):
         "* supplies ramp up over 1 us, so that the operating point is the trivial one with everything off",
         "vdd vdd 0 pwl(0 0 1u {vdd})",
         "",
-        "* reference and threshold currents from their own bench supply, so that VDD carries only the column",
+        "* reference and threshold currents from their own bench supply, so that VDD carries only the column; ITHR",
+        "* has 100 MOhm of source resistance, since 10 MOhm would add a quarter to a 1 fC threshold current",
         "vref_supply vref_supply 0 pwl(0 0 1u {vdd})",
         "iref vref_supply iref 2u",
         "rref vref_supply iref 10meg",
         "ithr vref_supply ithr {ithr}",
-        "rthr vref_supply ithr 10meg",
+        "rthr vref_supply ithr 100meg",
         "",
-        "* enable between clock edges, then 24 clock cycles, as in the channel bench",
-        "ven en_s 0 pwl(0 0 2.3u 0 2.302u {vdd})",
+        "* EN rises 19 us after the supply, by when the column bias's copy lines to the far channels have charged,",
+        "* between clock edges as in the channel bench; the clock runs three cycles past DONE and then stops",
+        "ven en_s 0 pwl(0 0 20.3u 0 20.302u {vdd})",
         "ren en_s en 1k",
-        "vclk clk_s 0 pulse(0 {vdd} 1u 2n 2n 498n 1u 24)",
+        "vclk clk_s 0 pulse(0 {vdd} 19u 2n 2n 498n 1u 15)",
         "rclk clk_s clk 1k",
         "",
     ]
@@ -126,7 +128,7 @@ def deck(quarter=None):
         lines += [f"write column_quarter{quarter}.raw"]
     lines += ["", f'set channels = ( {" ".join(str(k) for k in channels)} )']
     lines += [f"let t{n + 1} = {microseconds(t)}" for n, t in enumerate(HIT_TIMES)]
-    lines += [f"let t_end = {stop}", "let t_power_from = 20u", "let t_power_to = 29u"]
+    lines += [f"let t_end = {stop}", "let t_power_from = 35u", "let t_power_to = 45u"]
     for k in channels:
         charges = role(k, ci)
         fires = [n + 1 for n, q in enumerate(charges) if q >= 2 * THRESHOLD_FC] + [0, 0]

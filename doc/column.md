@@ -1,0 +1,88 @@
+# The 64-channel column
+
+The column places 64 Moolark channels side by side on a 250 um pitch, each with a discriminator behind its shaper, and calibrates all of them at once from one controller. At enable the controller runs the channel's own ten-cycle search for every channel in parallel. In the same cycles each channel also trims its discriminator threshold against its own shaper baseline, so the 64 thresholds come out equal without a threshold scan. After calibration a hit above the threshold raises that channel's HIT.
+
+```
+ IREF ─► moolark_colbias ─ iref[63:0] (2 uA), ithr[63:0] (1:1), ibias[63:0] (0.5 uA) ◄─ ITHR
+ IN[k] ─► moolark_pixel[k]: moolark_analog ─ OUT_k ─► moolark_disc ─► HIT[k]
+                                 ▲ code_k[5:0], dec_k    ▲ thr_k[5:0], hit_k
+ CLK, EN ─► moolark_column_logic: one sequencer, a slice of two 6-bit registers a channel ─► DONE
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V at the pins, fed at both ends of the column |
+| IN[63:0] | analog in | sensor electrodes |
+| IREF | analog in | 2 uA, sunk by the column and copied to every channel |
+| ITHR | analog in | threshold current, sunk by the column and copied 1:1 to every discriminator; 254 nA gives about 16 mV, 1 fC, below the baseline at tt |
+| CLK, EN | digital in | as for one channel |
+| HIT[63:0] | digital out | high while the channel's OUT is below its threshold |
+| DONE | digital out | the whole column calibrated |
+
+## Calibration
+
+The controller (`rtl/moolark_column_cal.sv`, see the logic notes) runs the channel's sequencer once for the column and broadcasts the bit under test. While `cal` is high the shaper's feedback is shorted by a switch inside moolark_shaper, so OUT sits on its baseline (VREF plus the OTA's offset) whatever the CSA's reset and the trim steps do, and the discriminator's threshold current is off. Each discriminator then compares its baseline with VTH = VREF' - R_th I_trim, where VREF' is the discriminator's own buffered copy of VREF and I_trim = (code - 32) I_lsb. At each decision edge a channel's slice keeps the bit of its shared-node code when its comparator says VS is above the target, and keeps the bit of its threshold code when HIT is high, since then VTH is still above the baseline and must come down. After the sixth bit `cal` falls, ITHR's copy starts to flow through R_th, and the threshold sits R_th I_thr below the trip point found, which was within one trim step of the baseline. The switch opens at the same edge, and the shaper's baseline after release is the same DC level, because the shaper is AC-coupled to the CSA.
+
+The threshold's spread over the channels is then the trim's residual (under one step, 0.49 to 0.52 mV), the decision error on the quiet baseline, and the spread of R_th I_thr, from the ITHR copies and R_th. Transient runs are noiseless, so the noise share of each decision is an estimate from .noise and is not in the simulated figures.
+
+## Blocks
+
+| Cell | Written as | Contents |
+|---|---|---|
+| moolark_disc | xschem leaf | a two-stage VREF buffer (VREF sees a gate only), R_th of 62.5 kOhm from VREF' to VTH, a 6-bit trim of 63 pMOS units of 7.8 nA with a pedestal of 32 units drawn from VREF', a pMOS-input comparator with one gain stage and no positive feedback, a kit inverter and buffer on HIT; ITHR's own current passes R_th, so the discriminator adds no mirror spread |
+| moolark_colbias | xschem leaf, typed out by `scripts/gen_colbias.py` | nMOS cascode diodes on IREF and ITHR, and cascoded pMOS mirrors to 64 copies each of IREF (2 uA, 8u/8u), ITHR (1:1, 10u/10u) and IBIAS (0.5 uA, 4u/8u), each copy its own instance |
+| moolark_pixel | SPICE | moolark_analog with VREF brought out, moolark_disc, and 0.5 pF of cap_cmim on OUT, the next-stage load that the channel was signed off with and that sets the shaper's noise band |
+| moolark_column_logic_N | SPICE, typed out by `scripts/gen_column_logic.py` | the controller in one d_cosim instance, with kit buffers on CLK, EN and DONE and strong ones on CAL and CMP_EN |
+| moolark_column_ci, moolark_column_quarterQ | SPICE, typed out by `scripts/gen_column.py` | the pixels, the column bias and the logic on the rails and lines of the column |
+
+### Discriminator
+
+The threshold node VTH is held by the buffer's output stage, a sink with a small pull-up, because VTH only ever takes current in. The trim units steer into VREF' (through R_th, lowering VTH) or straight into VTH, so the buffer's load is the same at every code, and during calibration ITHR is steered straight into VTH for the same reason. Every nMOS copy is cascoded from a stacked IBIAS diode, because the kit's nMOS current rises about 20% from 0.16 to 0.5 V of VDS at these densities. The comparator has separate bias lines for its tail, its output stage and the buffer, because a shared line let each decision move VTH by up to 1.6 mV.
+
+The disc bench (`benches/disc.sp`) runs the discriminator with the shaper and the bias cell as its source, a bench stand-in for the CSA's step, and the controller's input on HIT. It finds the trim by a six-step operating-point search with bench offsets of 0 and plus and minus 4 mV at the disc's input, measures the trip point with a servo, sweeps the trim transfer over all 64 codes, and times HIT for 2 fC. Its rows (disc_...) are the project's own. From `signoff sim signoff/moolark.toml disc --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 2` of 2026-12-25 (schematic):
+
+| Figure | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
+|---|---|---|---|
+| trip point before trim, code 32 | +2.11 mV | +0.50 mV | +4.05 mV |
+| code found at a bench offset of 0, -4 and +4 mV | 36, 44, 28 | 32, 40, 25 | 40, 48, 32 |
+| trip point after trim, worst of the three | 0.14 mV | 0.50 mV | 0.20 mV |
+| threshold with ITHR at 254 nA | 15.61 mV | 16.24 mV | 14.50 mV |
+| trim step | 0.498 mV | 0.516 mV | 0.491 mV |
+| smallest and largest step | 0.999, 1.001 LSB | 0.989, 1.006 LSB | 0.999, 1.001 LSB |
+| range from code 32, up and down | 15.4, 15.9 mV | 16.0, 16.5 mV | 15.2, 15.7 mV |
+| delay at 2 fC, OUT at the threshold to HIT at half VDD | 72.7 ns | 78.1 ns | 67.1 ns |
+| HIT after a move to 0.25 LSB past the trip point | 666 ns | 684 ns | 622 ns |
+| supply current, IBIAS and ITHR included | 2.62 uA | 2.47 uA | 2.89 uA |
+
+Over 20 mismatch samples at tt_1v20_27c (`--samples 20`) the untrimmed trip point has a mean of +2.09 mV and a sigma of 1.92 mV (-2.08 to +5.96 mV). The trim's range, 14.6 to 16.7 mV each way over the samples, is 7.6 sigma each way, and after trim every sample's trip point is within 0.50 mV of its baseline. The range rows ask for 9 mV each way: 2.5 sigma beyond the largest systematic offset (4.0 mV at ff_1v32_70c). At ss_1v08_0c with 1.06 V (`--at vdd=1.06`), the supply of a middle channel, every disc row holds.
+
+### Column bias
+
+Each input lands on an nMOS cascode diode over a mirror diode, whose sinks feed the pMOS references. Each bank's reference has several units, so that its gate line to the 64 copies settles faster after enable, and a diode sets the cascode gate. From `signoff sim signoff/moolark.toml colbias --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 2 -j 2` of 2026-12-25, the copy spread (sigma over mean of the 64 copies in one sample, worst over the pin voltages and, for ITHR, over 0.1, 0.3 and 1 uA) is 0.25%, 0.43% and 0.58% for IREF, IBIAS and ITHR at tt_1v20_27c, and at most 0.26%, 0.44% and 0.62% at the other corners (limit 1%). The bias cell draws 197 uA at tt, of which 17.7 uA is its own.
+
+Note that the channel was signed off with 2 uA plus the current of a 10 MOhm source resistance, about 2.1 uA, while the column's copies give 2.0 uA, so each channel in the column runs about 4.6% less bias than in the channel bench.
+
+## Floor plan and rails
+
+The channels sit on a 250 um pitch, an estimate from the drawn CSA (23,248 um²) and the other leaves. The column bias, the logic and the drivers of the broadcast lines sit at the end before channel 0. VDD and VSS each run on TopMetal2, 30 um wide, fed from both ends. At the kit's high-resistance corner of 15 mOhm/sq that is 0.125 Ohm a pitch, and with 100 uA a channel the middle channels lose 12.8 mV in all (VDD drop plus VSS rise), within the 20 mV budget. Signal lines are Metal3 at 50 fF a pitch, the broadcast trunks with 51.5 Ohm a pitch.
+
+The column runs in two forms. The CI column holds channels 0, 31, 32 and 63 with the rails' resistance of every pitch and, at each of the other 60 pitches, a DC current source that draws one channel's supply current at the corner, so the middle channels see the full drop; the column bias's copies for those pitches still flow, into the VSS rail at their pitch. The 64-channel column runs as four quarters of 16 simulated channels in the same frame, because ngspice reads an XSPICE instance into a table that holds at most 17 channels of logic (see the logic notes), and two d_cosim instances in one run crash.
+
+## Benches
+
+`benches/column.sp` (CI) and `benches/column_quarterQ.sp` (`make column-full`) are typed out by `scripts/gen_column_bench.py`, and `benches/column.ctl` takes their figures. The bench ramps the supply, raises EN at 2.3 us and runs the clock for 24 cycles, as the channel bench does. Every channel then takes hits at 30 and 55 us by its place in the column:
+
+| Role (channel mod 4 in a quarter; CI channel) | at 30 us | at 55 us |
+|---|---|---|
+| 0 (channel 0) | 2 fC | 0.5 fC |
+| 1 (channel 63) | 0.5 fC | 2 fC |
+| 2 (channel 31) | 10 fC | 2 fC |
+| 3 (channel 32) | none | 2 fC |
+
+So every channel takes 2 fC once, some take 0.5 fC, one has no hit while its neighbour takes 10 fC, and the 10 fC channel's other neighbour takes 0.5 fC. A channel fails if its shared node is more than 25 mV from its target just after DONE or at the end of the run, if HIT misses its 2 fC (or 10 fC) hit, or if HIT rises anywhere else after DONE. The threshold of a channel is the step of its VTH from the trim code it found, with I_thr off, to the calibrated threshold, taken from the VTH samples before the first, second and last decisions; the trim's residual of under one step is not in that figure. Its value in electrons uses the channel's own 2 fC peak. The power per channel is the mean of the simulated channels' own supply power, taken from the column's supply pin, plus a 64th of the column bias and of the logic with its drivers.
+
+## Results
+
+Not yet run in this form; the figures follow in the next commit.
