@@ -33,7 +33,7 @@ cload out 0 0.5p
 * moves the input until HIT sits at half VDD, which one operating point solves; it is off otherwise.
 vservo servo_on 0 dc 0
 bservo servo out v = v(servo_on) * 0.1 * (v(hit) / {vdd} - 0.5)
-vos disc_in servo dc 0 pwl(0 0 1 0)
+vos disc_in servo dc 0 ac 1 pwl(0 0 1 0)
 
 * threshold code; in the transfer run the sources count from 0 to 63, one code a microsecond
 vb0 code0 0 dc 0 pulse(0 {vdd} 1u 20n 20n 0.98u 2u)
@@ -307,5 +307,26 @@ while code < 64
   echo "vth_drop_mv_code$&code = $&level_mv"
   let code = code + 1
 end
+
+* Transient runs are noiseless, so the noise that each trim decision sees between the comparator's inputs is an
+* estimate from .noise, at the operating point of a decision (CAL high, the code found): OUT on its baseline with the
+* shaper's feedback shorted, against VTH, from 1 kHz to 10 MHz. The comparator's own input pair is not in it.
+let code = codes[0]
+let k = 0
+while k < 6
+  let level = (floor(code/2^k) - 2*floor(code/2^(k+1))) * vhigh
+  alter vb$&k dc = $&level
+  let k = k + 1
+end
+alter vcal dc = $&vhigh
+alter vservo dc = 0
+alter vos dc = 0
+* .noise saves nothing under the transient's save list, so the list goes first
+delete all
+noise v(disc_in, xdisc.vth) vos dec 20 1k 10meg
+let decision_noise_mv = onoise_total * 1e3
+let decision_noise_lsb = decision_noise_mv / lsb_mv
+echo "decision_noise_estimate_mv = $&decision_noise_mv"
+echo "decision_noise_estimate_lsb = $&decision_noise_lsb"
 .endc
 .end
