@@ -74,6 +74,17 @@ echo "transistor_done = 1"
 .end
 """
 
+# The bias cell enabled, with the switches open, as both block decks drive it
+BIAS_DRIVE = """\
+vdd vdd 0 {vdd}
+iref vdd iref 2u
+rref vdd iref 10meg
+ven en 0 {vdd}
+venn en_n 0 0
+vcal cal 0 0
+vcaln cal_n 0 {vdd}
+xbias vdd 0 iref en en_n ibcsa vcasn vcasp ipr vpr irst ibsh vref idac vtarget cal cal_n moolark_bias"""
+
 # The CSA block: the amplifier with its bias cell, trim DAC and decoupling, at the code that the channel's
 # search found, with the switches open and the shaper as its load. Its transfer, its output noise and its
 # 2 fC pulse give every CSA parameter, so the channel's own pulse above is only compared, never fitted.
@@ -84,15 +95,8 @@ moolark model bench: the CSA block on transistors, loaded by the shaper, transfe
 .param cdet=1p
 .param qin=2f tq=200n
 .include {{root}}/benches/sensor.spice
-vdd vdd 0 {{{{vdd}}}}
-iref vdd iref 2u
-rref vdd iref 10meg
-ven en 0 {{{{vdd}}}}
-venn en_n 0 0
-vcal cal 0 0
-vcaln cal_n 0 {{{{vdd}}}}
+{{bias_drive}}
 {{code_sources}}
-xbias vdd 0 iref en en_n ibcsa vcasn vcasp ipr vpr irst ibsh vref idac vtarget cal cal_n moolark_bias
 xcsa vdd 0 in csa_out csa_out vs vdac ibcsa vcasn vcasp ipr vpr irst cal cal_n moolark_csa
 xcdec vs 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
 xdac vdd 0 idac b0 b1 b2 b3 b4 b5 vdac moolark_dac
@@ -133,14 +137,7 @@ SHAPER_DECK = """\
 moolark model bench: the shaper block on transistors, transfer and noise
 .include {header}
 .include {netlist}
-vdd vdd 0 {{vdd}}
-iref vdd iref 2u
-rref vdd iref 10meg
-ven en 0 {{vdd}}
-venn en_n 0 0
-vcal cal 0 0
-vcaln cal_n 0 {{vdd}}
-xbias vdd 0 iref en en_n ibcsa vcasn vcasp ipr vpr irst ibsh vref idac vtarget cal cal_n moolark_bias
+{bias_drive}
 xshaper vdd 0 in out out vref ibsh cal cal_n moolark_shaper
 vin in 0 dc {csa_dc:.9g} ac 1
 cload out 0 0.5p
@@ -362,7 +359,8 @@ def run(folder, header, netlist, corner):
     # CSA block, at the channel's code
     code = int(round(trim_code))
     sources = "\n".join(f"vb{bit} b{bit} 0 {{{(code >> bit) & 1}*vdd}}" for bit in range(6))
-    (folder / "csa.sp").write_text(CSA_DECK.format(header=header, netlist=netlist, root=ROOT, code_sources=sources))
+    (folder / "csa.sp").write_text(CSA_DECK.format(header=header, netlist=netlist, root=ROOT, bias_drive=BIAS_DRIVE,
+                                                 code_sources=sources))
     log = run_ngspice(folder, "csa.sp", "block_done")
     block_csa_dc = echoed(log, "block_csa_dc", folder / "csa.log")
     if abs(block_csa_dc - csa_dc) > BASELINE_TOLERANCE:
@@ -370,7 +368,8 @@ def run(folder, header, netlist, corner):
                          f"{csa_dc * 1e3:.1f} mV")
 
     # shaper block
-    (folder / "shaper.sp").write_text(SHAPER_DECK.format(header=header, netlist=netlist, csa_dc=csa_dc))
+    (folder / "shaper.sp").write_text(SHAPER_DECK.format(header=header, netlist=netlist, bias_drive=BIAS_DRIVE,
+                                                       csa_dc=csa_dc))
     log = run_ngspice(folder, "shaper.sp", "shaper_done")
     shaper_baseline = echoed(log, "shaper_baseline", folder / "shaper.log")
     if abs(shaper_baseline - baseline) > BASELINE_TOLERANCE:
