@@ -94,18 +94,19 @@ foreach channel $channels
   let peak_2fc = 1000 * (out_base - out_low)
   echo "peak_2fc_ch{$channel}_mv = $&peak_2fc"
 
-  * Threshold: the step of VTH from the trim code found (I_thr off) to the calibrated threshold (I_thr on),
-  * in mV below the baseline. The trim step comes from the first decision, which moves the code by 16 steps,
-  * and corrects the last trial to the code kept. The trim's residual, under one step, is not in the figure.
-  let vth = v(xcolumn.xpixel{$channel}.xdisc.vth)
-  meas tran vth_first find vth at=t_first_decision
-  meas tran vth_second find vth at=t_second_decision
-  meas tran vth_last find vth at=t_last_decision
+  * Threshold: the step of OUT - VTH from the trim code found (I_thr off) to the calibrated threshold (I_thr on),
+  * in mV below the baseline. Taking OUT with VTH cancels VREF, which both follow while the bias settles. The trim
+  * step comes from the first decision, which moves the code by 16 steps, and corrects the last trial to the code
+  * kept. The trim's residual, under one step, is not in the figure.
+  let gap = v(xcolumn.out{$channel}) - v(xcolumn.xpixel{$channel}.xdisc.vth)
+  meas tran gap_first find gap at=t_first_decision
+  meas tran gap_second find gap at=t_second_decision
+  meas tran gap_last find gap at=t_last_decision
   meas tran hit_last find v(hit{$channel}) at=t_last_decision
-  meas tran vth_on find vth at=t_base_to
-  let trim_step = abs(vth_first - vth_second) / 16
-  let vth_off = vth_last + trim_step * (hit_last lt half)
-  let threshold = 1000 * (vth_off - vth_on)
+  meas tran gap_on find gap at=t_base_to
+  let trim_step = abs(gap_first - gap_second) / 16
+  let gap_off = gap_last - trim_step * (hit_last lt half)
+  let threshold = 1000 * (gap_on - gap_off)
   let threshold_e = threshold / (peak_2fc / 2) * 6241.5
   echo "threshold_ch{$channel}_mv = $&threshold"
   echo "threshold_ch{$channel}_e = $&threshold_e"
