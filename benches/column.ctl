@@ -26,6 +26,7 @@ let power_sum = 0
 let lowest_supply = 10
 let threshold_high = -1e6
 let threshold_low = 1e6
+let drift_high = 0
 let step_low = 1
 let count = 0
 let current_sum = 0
@@ -95,21 +96,29 @@ foreach channel $channels
   echo "peak_2fc_ch{$channel}_mv = $&peak_2fc"
 
   * Threshold: the step of OUT - VTH from the trim code found (I_thr off) to the calibrated threshold (I_thr on),
-  * in mV below the baseline. Taking OUT with VTH cancels VREF, which both follow while the bias settles. The trim
-  * step comes from the first decision, which moves the code by 16 steps, and corrects the last trial to the code
-  * kept. The trim's residual, under one step, is not in the figure.
+  * in mV below the baseline, at the end of the run, when the bias and the baseline have settled. The early
+  * threshold is read just before the first hit on any channel, 15 us after DONE, for the drift after calibration;
+  * later in the run a 10 fC hit still moves its channel's reading (by 1.4 mV 25 us after the hit at tt_1v20_27c).
+  * Taking OUT with VTH cancels VREF, which both follow while the bias settles. The trim step comes from the first
+  * decision, which moves the code by 16 steps, and corrects the last trial to the code kept. The trim's residual,
+  * under one step, is not in the figure.
   let gap = v(xcolumn.out{$channel}) - v(xcolumn.xpixel{$channel}.xdisc.vth)
   meas tran gap_first find gap at=t_first_decision
   meas tran gap_second find gap at=t_second_decision
   meas tran gap_last find gap at=t_last_decision
   meas tran hit_last find v(hit{$channel}) at=t_last_decision
-  meas tran gap_on find gap at=t_base_to
+  let t_before_hits = t1 - 0.1u
+  meas tran gap_early find gap at=t_before_hits
+  meas tran gap_end find gap at=t_end
   let trim_step = abs(gap_first - gap_second) / 16
   let gap_off = gap_last - trim_step * (hit_last lt half)
-  let threshold = 1000 * (gap_on - gap_off)
+  let threshold = 1000 * (gap_end - gap_off)
+  let threshold_early = 1000 * (gap_early - gap_off)
   let threshold_e = threshold / (peak_2fc / 2) * 6241.5
   echo "threshold_ch{$channel}_mv = $&threshold"
   echo "threshold_ch{$channel}_e = $&threshold_e"
+  echo "threshold_early_ch{$channel}_mv = $&threshold_early"
+  let drift_high = max(drift_high, abs(threshold - threshold_early))
   let threshold_high = max(threshold_high, threshold)
   let threshold_low = min(threshold_low, threshold)
   let threshold_sum = threshold_sum + threshold
@@ -161,6 +170,7 @@ let threshold_mean_mv = threshold_sum / count
 let threshold_sigma_mv = sqrt(max(0, threshold_squares - count * threshold_mean_mv^2) / (count - 1))
 echo "threshold_mean_mv = $&threshold_mean_mv"
 echo "threshold_sigma_mv = $&threshold_sigma_mv"
+echo "threshold_drift_mv = $&drift_high"
 let trim_step_mv = 1000 * step_low
 echo "trim_step_mv = $&trim_step_mv"
 let supply_loss_mv = 1000 * (v(vdd)[length(v(vdd)) - 1] - lowest_supply)

@@ -1,8 +1,10 @@
 # Moolark
 
-Moolark is one readout channel for a hybrid-pixel X-ray chip on IHP SG13G2: a self-calibrating charge-sensitive amplifier (CSA) followed by a CR-RC shaper, delivered as hard IP for analog designers. It runs from one 1.2 V supply (1.08 to 1.32 V, 0 to 70 C) on sg13_lv devices and reads a 1 pF sensor with 100 pA of leakage at about 200 ns peaking.
+Moolark is a readout channel and a 64-channel column of them for a hybrid-pixel X-ray chip on IHP SG13G2: a self-calibrating charge-sensitive amplifier (CSA) followed by a CR-RC shaper, delivered as hard IP for analog designers. It runs from one 1.2 V supply (1.08 to 1.32 V, 0 to 70 C) on sg13_lv devices and reads a 1 pF sensor with 100 pA of leakage at about 200 ns peaking.
 
 The CSA is a cascoded current-reuse inverter with both input devices in weak inversion. The nMOS gate is the input, and the pMOS gate is AC-coupled through C_c and biased from a 6-bit trim DAC through a MOS pseudo-resistor. At enable, a successive-approximation search (SystemVerilog, run inside ngspice through d_cosim and Verilator) trims the DAC until the shared source node VS of the two input devices sits at its target, so the top current source keeps its headroom at every corner. The calibration switches open one cycle before DONE rises, the comparator clock stops and its latch is cleared, and the channel accepts charge. The CSA is drawn in Magic and every row is simulated with its extracted netlist. The design notes in `doc/` explain the choices, with the noise trade and the reset.
+
+The column places 64 channels on a 250 um pitch, each with a discriminator (moolark_disc) behind its shaper, on supply rails fed from both ends, with one column bias (moolark_colbias) and one calibration controller (`rtl/moolark_column_cal.sv`). At enable the controller runs the channel's search once for the whole column and broadcasts the bit under test; in the same ten cycles each channel trims its shared node and, with the shaper's feedback shorted, its discriminator threshold against its own baseline, so the 64 thresholds come out equal without a threshold scan. The column is first-cut transistors at this stage: its discriminator is a schematic, and its logic has no bench or flow of its own yet (`signoff/pending`). `doc/column.md` describes it.
 
 ## Block diagram
 
@@ -17,6 +19,16 @@ The CSA is a cascoded current-reuse inverter with both input devices in weak inv
            ▲ cmp_clk = CLK & CMP_EN          │ CODE[5:0], CAL, CMP_EN, DONE
            └──────────────── moolark_dac ◄───┘
  CLK, EN ──► moolark_cal                       ──► DONE, TRIM[5:0]
+```
+
+The column (`scripts/gen_column.py` types it out for any channel count):
+
+```
+ IREF ─► moolark_colbias ─ iref[63:0] (2 uA), ithr[63:0] (1:1), ibias[63:0] (0.5 uA) ◄─ ITHR
+ IN[k] ─► moolark_pixel[k]: moolark_analog ─ OUT_k ─► moolark_disc ─► HIT[k]
+                                 ▲ code_k[5:0], dec_k    ▲ thr_k[5:0], hit_k
+ CLK, EN ─► moolark_column_cal (one sequencer, a slice a channel, d_cosim) ─► DONE
+ VDD, VSS: TopMetal2 rails, 0.125 Ohm a pitch, fed at both ends
 ```
 
 ## Results
@@ -85,7 +97,7 @@ One channel run takes about 4 minutes at tt_1v20_27c (228 s in the sign-off run 
 | Target | What it does |
 |---|---|
 | `make all` | netlists of the leaf cells, the d_cosim library, the drawn CSA's GDS |
-| `make test` | pytest on the measurement package, the rule script and the d_cosim smoke deck |
+| `make test` | pytest on the measurement package, the rule script, the generators and the d_cosim smoke decks of the channel and of the column's logic (4, 16 and 17 channels) |
 | `make rules` | the LU.b and wide-metal measurement on the drawn CSA |
 | `make signoff` | the whole sign-off of both configurations, as CI runs it |
 | `make crossings` | every bench once at the six crossings of the specification's ranges (outside CI) |
@@ -99,6 +111,8 @@ One channel run takes about 4 minutes at tt_1v20_27c (228 s in the sign-off run 
 | `make plots` | runs the pulse, linearity, noise, stability and channel benches at the three corners into `build/plots` and draws the datasheet's plots into `doc/plots` (installs matplotlib itself; outside CI) |
 | `make studies` | the datasheet's study benches at the three corners: return to baseline, pile-up, leakage, power of each block, and the noise bench at 0.5, 1 and 2 pF (outside CI) |
 | `make layout-plot` | redraws the layout picture |
+| `make column-full` | the 64-channel column at transistor level at tt_1v20_27c (`COLUMN_CORNER=` for another), as four quarters of 16 channels side by side on four cores, without mismatch (outside CI; see `doc/column.md`) |
+| `make column-benches` | types out the column benches again |
 
 The sign-off itself is `make signoff`, which runs `signoff run signoff/moolark.toml` and `signoff run signoff/moolark_csa.toml`. `signoff` is a tool this project needs and does not contain; only a last line of `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) installs what it uses, builds, runs the tests and the rule script, prints the pending list and runs the whole sign-off. On 2026-12-25 `bash .ci/run` passed on a clean clone of commit 5cc497c with an empty HOME in 901 s (15.0 minutes) on eight cores, with the same two last lines as quoted above. Every figure of its channel sign-off (`build/signoff/moolark/spec/values.csv`) is identical to that of the run quoted under Results.
 
@@ -106,16 +120,16 @@ The sign-off itself is `make signoff`, which runs `signoff run signoff/moolark.t
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: moolark_csa (with its layout script moolark_csa.tcl), moolark_shaper, moolark_bias, moolark_dac (generated by `scripts/gen_dac.py`), moolark_cmp |
-| `spice/` | hand-written levels above: moolark_analog, moolark_channel |
-| `rtl/` | moolark_cal, the calibration logic, and its timing constraints (the EN crossing) |
+| `xschem/` | leaf cells: moolark_csa (with its layout script moolark_csa.tcl), moolark_shaper, moolark_bias, moolark_dac (generated by `scripts/gen_dac.py`), moolark_cmp, and the column's moolark_disc and moolark_colbias (generated by `scripts/gen_colbias.py`) |
+| `spice/` | hand-written levels above: moolark_analog, moolark_channel, moolark_pixel; generated: the column's logic subcircuits (`scripts/gen_column_logic.py`), the four-channel CI column and the four quarters of the 64-channel column (`scripts/gen_column.py`) |
+| `rtl/` | moolark_cal, the calibration logic, with its sequencer (moolark_cal_sequencer, shared with the column) and its timing constraints (the EN crossing); moolark_column_cal, the column's controller, and its d_cosim tops for 4, 16, 17 and 64 channels (generated by `scripts/gen_column_logic.py`) |
 | `model/` | the Verilog-A model of the channel |
 | `flow/` | the configuration and scripts of the stock OpenROAD flow for moolark_cal |
-| `benches/` | ngspice decks, one for each group of rows, the block benches of the design review and the study benches; `benches/logic/` holds the Verilator bench and the Icarus reset test |
+| `benches/` | ngspice decks, one for each group of rows, the block benches of the design review and the study benches; the column's benches (`column.sp` and `column_quarterQ.sp`, generated by `scripts/gen_column_bench.py`, with `column.ctl`), the disc and column bias benches; `benches/logic/` holds the Verilator bench and the Icarus reset test |
 | `moolark/` | measurement package (ENC, peaking time, INL, noise shares), the model's fit and bench, the flow report reader, the rule script and the crossings summary |
 | `signoff/` | the sign-off configurations, the copies of the locked limits, and the pending list |
-| `crossings/` | the project's own configuration for the corner crossings and the mismatch runs |
-| `mk/` | make targets for the layout, the rules, the crossings, the model, the logic, the plots and the d_cosim library |
+| `crossings/` | the project's own configurations for the corner crossings and the mismatch runs, and for the 64-channel column (`make column-full`) |
+| `mk/` | make targets for the layout, the rules, the crossings, the model, the logic, the plots, the d_cosim libraries and the column |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `scripts/` | the DAC generator and the layout renderer |
+| `scripts/` | the generators of the DAC, the column bias, the column's logic, the column and its benches, the plots and the layout renderer |
 | `doc/` | the datasheet with its plots in `doc/plots/` (drawn by `scripts/plots.py`), design notes, the model and logic notes, the design review table, design failures, crossings and mismatch records |

@@ -136,7 +136,9 @@ These come from the work on the 64-channel column: the discriminator, the column
 
 **XSPICE instance line too long.** ngspice reads an XSPICE instance into a table of 512 tokens without a bound check, two for each connection and 15 more. Past 398 connections the run crashed at once, and a 28-channel instance of 397 connections finished its transient and then crashed in a measure. A 64-channel d_cosim instance needs 901 connections, and two instances of one library, even from two copies of the file, crash too. Fix: one instance carries at most 17 channels, so `make column-full` runs the column as four quarters of 16 channels, each with the others' supply current on its rails.
 
-**Column bench too slow.** The first four-channel column bench saved every node, and after 35 minutes of CPU it had not passed 110 us, at 1.9 GB. A one-channel column took 291 s for 14 us where the channel bench takes 96 s: the column bias's 192 copies cost 113 s of it, and the discriminator and the lines 50% more timepoints. Fix: the column benches save only the nodes that their figures read, run with KLU (244 s for the one-channel case) and let the step grow to 10 us in the 4 ms tail.
+**Column bench too slow.** The first four-channel column bench saved every node, and after 35 minutes of CPU it had not passed 110 us, at 1.9 GB. A one-channel column took 291 s for 14 us where the channel bench takes 96 s: the column bias's 192 copies cost 113 s of it, and the discriminator and the lines 50% more timepoints. Fix: the column benches save only the nodes that their figures read and let the step grow to 10 us in the 4 ms tail. KLU shortened the one-channel case to 244 s, but later stopped every four-channel run at 10 ns with the sign-off's options (gear, 1e-4), so the benches use ngspice's own solver.
+
+**Column bench stops with "timestep too small".** At a relative tolerance of 1e-3, chosen to halve the run, the four-channel bench stopped at a clock edge at 28 us at ff_1v32_70c and in mismatch sample 1 at ss_1v08_0c, and the sign-off failed. Looser step control (trtol 7 in place of the 1 that ngspice forces on circuits with XSPICE devices) with 1e-3 stopped the run at tt_1v20_27c at 10.1 us during power-up, after steps of 0.9 us; breakpoints every 0.5 us until EN then moved the stops to 0.3 us on the supply's ramp at ss_1v08_0c and in a mismatch sample at tt_1v20_27c, also with Newton at 1e-4 and trtol 70. Fix: the bench runs at the sign-off's 1e-4 with trtol 7 (`set xtrtol=7`), about 23 minutes a run against 37 with trtol 1, and the run's figures agree with those at trtol 1 (column notes, Benches).
 
 **Supply spikes at the falling clock edges.** While the comparators are clocked every channel draws about 470 uA for a few ns at each falling CLK edge, when the codes change, and on the purely resistive rails the middle channels saw peaks of 60 mV at tt, 81 mV at ff and 39 mV at ss, above 20 mV for about 3 ns (column start-up runs with stand-ins for the discriminator and the logic). These are left as they are, since the decisions come half a cycle later; the rails have no decoupling capacitance modelled.
 
