@@ -5,6 +5,10 @@
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let times = time
 
+* the settled figures are read 0.1 us before the end of the run: the run's last point may fall a rounding step
+* short of t_end, and a measure there fails
+let t_settled = t_end - 0.1u
+
 meas tran t_en when v(en)=half rise=1
 meas tran t_done when v(done)=half rise=1
 meas tran t_first_clk when v(clk)=half rise=1
@@ -35,10 +39,13 @@ let threshold_squares = 0
 foreach channel $channels
   let count = count + 1
 
+  * a channel counts as failed unless every figure below that judges it can be taken
+  let failed = 1
+
   * shared node: just after done, and settled with the switches open
   let vs_error = v(xcolumn.xpixel{$channel}.xanalog.vs) - v(xcolumn.xpixel{$channel}.xanalog.vtarget)
   meas tran vs_done find vs_error at=t_after
-  meas tran vs_settled find vs_error at=t_end
+  meas tran vs_settled find vs_error at=t_settled
   let vs_err_ch = 1000 * max(abs(vs_done), abs(vs_settled))
   echo "vs_err_ch{$channel}_mv = $&vs_err_ch"
   let worst_vs_err = max(worst_vs_err, vs_err_ch)
@@ -109,7 +116,7 @@ foreach channel $channels
   meas tran hit_last find v(hit{$channel}) at=t_last_decision
   let t_before_hits = t1 - 0.1u
   meas tran gap_early find gap at=t_before_hits
-  meas tran gap_end find gap at=t_end
+  meas tran gap_end find gap at=t_settled
   let trim_step = abs(gap_first - gap_second) / 16
   let gap_off = gap_last - trim_step * (hit_last lt half)
   let threshold = 1000 * (gap_end - gap_off)

@@ -33,7 +33,7 @@ The column (`scripts/gen_column.py` types it out for any channel count):
 
 ## Results
 
-All figures below come from the sign-off run of 2026-12-25, `signoff run signoff/moolark.toml -j 6` (the command of `make signoff` and CI, on six cores), whose last line was `SIGNOFF PASS moolark: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The datasheet quotes the same run. Every analog bench simulates the extracted CSA (its layout with wiring capacitance) with the shaper, bias, DAC and comparator as schematics, which is what the Netlist column says. signoff's own table calls these rows "met on the schematic", because the cells around the CSA have no layout. Each value is the worst over the corners that the row names (tt_1v20_27c, ss_1v08_0c, ff_1v32_70c), the corner named is where it fell, and the range is over those corners.
+All figures below come from the sign-off run of CI on 2026-12-26, `bash .ci/run` on a clean clone of commit f9923a2 with an empty HOME, whose `make signoff` runs `signoff run signoff/moolark.toml` on all eight cores; its last line for the channel's configuration was `SIGNOFF OPEN moolark (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. It is open only on rows of the column that the pending list names (below); every row of the channel is met. Every analog bench simulates the extracted CSA (its layout with wiring capacitance) with the shaper, bias, DAC and comparator as schematics, which is what the Netlist column says. signoff's own table calls these rows "met on the schematic", because the cells around the CSA have no layout. Each value is the worst over the corners that the row names (tt_1v20_27c, ss_1v08_0c, ff_1v32_70c), the corner named is where it fell, and the range is over those corners. The datasheet quotes the sign-off run of 2026-12-25 on the same channel, whose figures are the same except where this table says otherwise.
 
 | Row | Limit | Value | Corner | Range | Netlist |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ All figures below come from the sign-off run of 2026-12-25, `signoff run signoff
 | pm_amplifier (0.5, 1, 2 pF) | at least 55 deg | 99.1 deg | ss_1v08_0c, 0.5 pF | 99.1 to 159.6 | extracted CSA |
 | pm_shaper | at least 55 deg | 101.6 deg | tt_1v20_27c | 101.6 to 102.1 | extracted CSA |
 | shared_node | at most 25 mV | 12.3 mV | ff_1v32_70c | 0.96 to 12.3 | extracted CSA |
-| shared_node_mismatch (10 samples) | at most 25 mV | 7.1 mV | tt_1v20_27c, sample 8 | 3.9 to 7.1 | extracted CSA |
+| shared_node_mismatch (10 samples) | at most 25 mV | 6.9 mV | tt_1v20_27c, sample 6 | 2.9 to 6.9 (7.1 in the run of 2026-12-25, before the shaper's feedback switch) | extracted CSA |
 | shared_node_stretch (stretch) | at most 10 mV | 12.3 mV, missed | ff_1v32_70c | 0.96 to 12.3 | extracted CSA |
 | calibration_cycles | at most 12 | 10 | all | 10 | extracted CSA |
 | comparator_stopped | 0 edges | 0 | all | 0 | extracted CSA |
@@ -52,17 +52,34 @@ All figures below come from the sign-off run of 2026-12-25, `signoff run signoff
 | function | at least 25 mV | 30.3 mV | ff_1v32_70c | 30.3 to 31.8 | extracted CSA |
 | power | at most 120 uW | 106.9 uW | tt_1v20_27c | | extracted CSA |
 | pseudo_resistor | at least 1 GOhm | 1.21 GOhm | tt_1v20_27c | 1.21 to 1.34 | extracted CSA |
-| model_agreement | at most 3 % | 0.24 % | tt_1v20_27c | 0.06 to 0.24 | Verilog-A model against the extracted CSA |
+| model_agreement | at most 3 % | 0.20 % | tt_1v20_27c | 0.06 to 0.20 (0.24 on 2026-12-25, before the CSA block run of its own) | Verilog-A model against the extracted CSA |
 | logic_bench | 0 failures | 0, over 6280 calibrations | | | RTL in Verilator |
 | logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus |
 | logic_routed | 0 violations | 0 | | | stock OpenROAD flow |
 | logic_slack_slow, logic_slack_fast | slack at least 0 ns, 5% derate | 0.29 ns, 0.12 ns | | | stock OpenROAD flow |
 
-The three planted faults (a digit dropped from the shaper's feedback resistor, the shaper's input capacitor drawn at its feedback capacitor's size, and the calibration search stopping one bit early) are each caught by the row they name in the same run. The model prints its ENC beside the transistors': 161.9, 146.2 and 192.8 e- against 160.1, 144.8 and 186.1 e- in its own block runs (tt, ss, ff; `doc/model.md` gives the reason for the gap at ff).
+The four planted faults (a digit dropped from the shaper's feedback resistor, the shaper's input capacitor drawn at its feedback capacitor's size, the calibration search stopping one bit early, and the discriminator's trim MSB one unit short) are each caught by the row they name in the same run. The model prints its ENC beside the transistors': 160.3, 144.7 and 191.2 e- against 160.1, 144.8 and 186.1 e- in its CSA block runs (tt, ss, ff; `doc/model.md` gives the reason for the gap at ff).
 
 The crossings of the specification's ranges that the sign-off corners leave out meet every row (`make crossings` of 2026-12-25). The closest are the ENC at fast MOS, 1.08 V and 70 C (193.3 e-) and the INL at fast MOS, 1.32 V and 70 C with wcs passives (0.86%). The calibration Monte Carlo (`make mismatch` of 2026-12-25, made before the bias cell's cascode reference went from 60k to 55k) kept the shared node within 9.1 mV over 50 samples at tt_1v20_27c and 16.7 mV over 20 at ff_1v08_70c, and the comparator's offset sigma is 1.49 mV over ten samples (`make cmp-offset`).
 
-`signoff/pending`, which CI prints, lists with its reason every row not met and every part not yet built: the 64-channel column, and the drawn CSA's loop row, which the tool counts on the schematic only. `doc/` holds the datasheet, the design notes, the model and logic notes, the design review table with the run that covers each finding, the design failures met on the way, and the records of the crossings and the calibration Monte Carlo with their commands.
+### The column
+
+The column's rows in the same run, on the four-channel CI column (channels 0, 31, 32 and 63 with their logic in one d_cosim instance, the rails of all 64 pitches and a DC stand-in at each pitch left out), with the CSA extracted and the other cells as schematics:
+
+| Row | Limit | Value | Corner | Range |
+|---|---|---|---|---|
+| column_function_typical | 0 channels failed | 0 | tt_1v20_27c | |
+| column_function | 0 channels failed | 0 | all | 0 |
+| column_shared_node | at most 25 mV | 11.6 mV | ff_1v32_70c | 1.6 to 11.6 |
+| column_shared_node_mismatch (2 samples) | at most 25 mV | 5.37 mV in sample 1; sample 2 not measured, open | tt_1v20_27c | |
+| column_calibration_cycles | at most 12 | 10 | all | 10 |
+| column_comparator_stopped | 0 edges | 0 | all | 0 |
+| column_power | at most 120 uW | 111.0 uW | tt_1v20_27c | |
+| column_standin (the project's) | at most 5 % | 1.52 % | ss_1v08_0c | 0.65 to 1.52 |
+
+In mismatch sample 2 ngspice stopped the bench with "timestep too small" at 71.5 us, just after the second hits, so that row stays open in the pending list (design failures, A mismatch sample of the column stops after its hits). The thresholds at ITHR = 254 nA sit 16.05 to 16.15 mV (6310 to 6410 e-) below the baselines at tt_1v20_27c, a spread of 0.10 mV (0.17 mV in mismatch sample 1, against an ENC of 161 e-, about 0.41 mV); 14.79 to 15.34 mV at ff_1v32_70c and 17.47 to 19.29 mV at ss_1v08_0c, where the middle channels read 1.8 mV higher than channel 0. The middle channels get 1.1883, 1.0693 and 1.3072 V at their pins at tt, ss and ff. The discriminator's own rows (disc_..., the project's) and the column bias's copy spreads are met at every corner in the same run; `doc/column.md` has them. One four-channel column run takes 21 to 24 minutes alone on one core (`signoff sim signoff/moolark.toml column --samples 2 -j 4` of 2026-12-26).
+
+`signoff/pending`, which CI prints, lists with its reason every row not met and every part not yet built: the column's mismatch row above, the column logic's bench, reset test and flow, the drawn discriminator, the full column at ss and ff, and the drawn CSA's loop row, which the tool counts on the schematic only. `doc/` holds the datasheet, the design notes, the model and logic notes, the design review table with the run that covers each finding, the design failures met on the way, and the records of the crossings and the calibration Monte Carlo with their commands.
 
 ## The drawn CSA
 
@@ -113,8 +130,9 @@ One channel run takes about 4 minutes at tt_1v20_27c (228 s in the sign-off run 
 | `make layout-plot` | redraws the layout picture |
 | `make column-full` | the 64-channel column at transistor level at tt_1v20_27c (`COLUMN_CORNER=` for another), as four quarters of 16 channels side by side on four cores, without mismatch (outside CI; see `doc/column.md`) |
 | `make column-benches` | types out the column benches again |
+| `make column-retake` | takes the quarters' figures again from the waveforms that `make column-full` wrote, with the ctl of the checkout |
 
-The sign-off itself is `make signoff`, which runs `signoff run signoff/moolark.toml` and `signoff run signoff/moolark_csa.toml`. `signoff` is a tool this project needs and does not contain; only a last line of `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) installs what it uses, builds, runs the tests and the rule script, prints the pending list and runs the whole sign-off. On 2026-12-25 `bash .ci/run` passed on a clean clone of commit 5cc497c with an empty HOME in 901 s (15.0 minutes) on eight cores, with the same two last lines as quoted above. Every figure of its channel sign-off (`build/signoff/moolark/spec/values.csv`) is identical to that of the run quoted under Results.
+The sign-off itself is `make signoff`, which runs `signoff run signoff/moolark.toml` and `signoff run signoff/moolark_csa.toml`. `signoff` is a tool this project needs and does not contain; only a last line of `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) installs what it uses, builds, runs the tests and the rule script, prints the pending list and runs the whole sign-off. On 2026-12-26 `bash .ci/run` passed on a clean clone of commit f9923a2 with an empty HOME in 4237 s (70.6 minutes) on eight cores, with the last lines quoted under Results; `make column-full` ran on four of those cores for most of that time, and the sign-off's spec check took 3686 s, most of it the column bench (five runs of 21 to 24 minutes each when alone). That is over the 30 minutes that the column's issue asks, and the pending list says so (ci_time). On 2026-12-25, before the column, it took 901 s.
 
 ## Layout of the repository
 

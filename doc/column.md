@@ -87,4 +87,35 @@ The four-channel bench runs at the sign-off's relative tolerance of 1e-4 with on
 
 ## Results
 
-Not yet run in this form; the figures follow in the next commit.
+### Four-channel column (CI)
+
+From the sign-off run of CI on 2026-12-26 (`bash .ci/run` on a clean clone of commit f9923a2, `signoff run signoff/moolark.toml`; extracted CSA, the other cells as schematics). The last line for the channel's configuration was `SIGNOFF OPEN moolark (not signed off): 2 passed; open: spec; ...`, open on column_shared_node_mismatch and the column logic's rows, which the pending list names.
+
+| Figure | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c | tt, mismatch sample 1 |
+|---|---|---|---|---|
+| channels_failed | 0 | 0 | 0 | 0 |
+| vs_err_mv (worst channel) | 5.35 | 1.61 | 11.58 | 5.37 |
+| cal_cycles | 10 | 10 | 10 | 10 |
+| cmp_edges_after_done | 0 | 0 | 0 | 0 |
+| power_per_channel_uw | 111.04 | 90.56 | 133.67 | 110.99 |
+| column bias power | 239 uW | 213 uW | 266 uW | 240 uW |
+| thresholds, channels 0, 31, 32, 63 | 16.15, 16.14, 16.15, 16.05 mV | 17.47, 19.29, 19.28, 18.37 mV | 14.79, 14.81, 14.82, 15.34 mV | 16.34, 16.22, 16.37, 16.19 mV |
+| the same in e- (each channel's own 2 fC peak) | 6410, 6309, 6383, 6347 | 7156, 7755, 7862, 7493 | 6140, 6077, 6080, 6338 | 6470, 6374, 6508, 6377 |
+| threshold_spread_mv | 0.10 | 1.82 | 0.55 | 0.17 |
+| supply at the pins of channels 0 and 31 | 1.1996, 1.1883 V | 1.0797, 1.0693 V | 1.3196, 1.3072 V | 1.1996, 1.1883 V |
+| standin_error_pct | 0.65 | 1.52 | 0.90 | 0.72 |
+
+Mismatch sample 2 at tt_1v20_27c gave no figures: ngspice stopped it with "timestep too small" at 71.5 us, just after the second hits (see Benches, and the design failures). The thresholds above were read with the ctl of that commit, at the end of the run; the drift from 15 us after DONE to the end is under 0.03 mV in every run. At tt_1v20_27c the spread, 0.10 mV (39 e-) and 0.17 mV in the mismatch sample, is under the ENC of 161 e- (0.41 mV), as the plan asks for thresholds up to 2 fC. At ss_1v08_0c the middle channels' thresholds sit 1.8 mV (about 700 e-) above channel 0's and channel 63's 0.9 mV above it, with the same code search and no mismatch; the plan states its spread budget at tt only, and the cause is not yet found. The noise share of each trim decision is an estimate from .noise on the disc bench, 0.32 mV rms at tt_1v20_27c (0.64 of a trim step), and is not in these noiseless figures.
+
+### 64-channel column (`make column-full`)
+
+`make column-full` at tt_1v20_27c, started on 2026-12-26 from a clone of commit 02e1233, took 8484 s (2 h 21 min) for the four quarters of 16 channels run side by side on four cores, which shared the eight-core machine with other runs for most of that time. The quarter benches ran at a relative tolerance of 1e-3 with trtol 1, the settings that the four-channel bench has since left for the stops that they caused, and three of the four quarters stopped with "timestep too small":
+
+| Quarter | Channels | Run | Figures (`make column-retake`, with the ctl of this commit, from the waveforms that each run wrote) |
+|---|---|---|---|
+| 0 | 0 to 15 | complete to 100 us | channels_failed 0, vs_err_mv 4.95 (the worse of just after DONE and at 99.9 us; the run ends long before the shared node settles), cal_cycles 10, thresholds 16.06 to 16.14 mV 15 us after DONE and 16.10 to 16.16 mV at 99.9 us, lowest supply at the pins 1.1914 V, 111.2 uW a channel |
+| 1 | 16 to 31 | stopped at 28.0 us, a clock edge during calibration | none |
+| 2 | 32 to 47 | stopped at 71.5 us, just after the second hits | cal_cycles 10; thresholds 15 us after DONE 16.07 to 16.25 mV; its channels count as failed, since their later figures cannot be taken |
+| 3 | 48 to 63 | stopped at 29.0 us, a clock edge during calibration | none |
+
+So the threshold spread over the 32 channels whose calibration completed (0 to 15 and 32 to 47), read 15 us after DONE without mismatch, is 0.19 mV (16.06 to 16.25 mV, sigma 0.057 mV), rising from the ends towards the middle of the column; over all 64 channels it is not known yet. Quarter 0's thresholds at 99.9 us, after every channel's second hit, spread 0.057 mV. The full column is to be run again with the four-channel bench's settings (pending list, column_full_tt).

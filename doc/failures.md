@@ -140,6 +140,10 @@ These come from the work on the 64-channel column: the discriminator, the column
 
 **Column bench stops with "timestep too small".** At a relative tolerance of 1e-3, chosen to halve the run, the four-channel bench stopped at a clock edge at 28 us at ff_1v32_70c and in mismatch sample 1 at ss_1v08_0c, and the sign-off failed. Looser step control (trtol 7 in place of the 1 that ngspice forces on circuits with XSPICE devices) with 1e-3 stopped the run at tt_1v20_27c at 10.1 us during power-up, after steps of 0.9 us; breakpoints every 0.5 us until EN then moved the stops to 0.3 us on the supply's ramp at ss_1v08_0c and in a mismatch sample at tt_1v20_27c, also with Newton at 1e-4 and trtol 70. Fix: the bench runs at the sign-off's 1e-4 with trtol 7 (`set xtrtol=7`), about 23 minutes a run against 37 with trtol 1, and the run's figures agree with those at trtol 1 (column notes, Benches).
 
+**A mismatch sample of the column stops after its hits.** With the bench at 1e-4 and trtol 7, mismatch sample 2 at tt_1v20_27c stopped with "timestep too small" at 71.5 us, while the other four runs of the bench passed. A copy of the deck that saved every node showed the discriminators of channels 31, 32 and 63 releasing HIT together at that moment, 0.5 us after their 2 fC hits, their gain stages' outputs rising through the kit inverter's threshold, whose HIT edges reach the d_cosim instance through its bridges. The same sample with trapezoidal integration (`.option method=trap`) ran past 72 us. Not fixed yet: trapezoidal integration has not been run on the other corners and sample, so the bench stays as it is and the pending list keeps column_shared_node_mismatch open with sample 1's figure.
+
+**Three quarters of the full column stop.** `make column-full` at tt_1v20_27c ran its quarters of 16 channels at the 1e-3 and trtol 1 that the four-channel bench used then. Quarters 1 and 3 stopped with "timestep too small" at clock edges during calibration (28.0 and 29.0 us), as the four-channel bench had at ff_1v32_70c, and quarter 2 at 71.5 us, just after the second hits, as the four-channel bench's mismatch sample 2 does at 1e-4. Only quarter 0 ran to its end (0 channels failed). Not fixed yet: the quarters are to run again at the four-channel bench's settings, and the figures of the stopped runs are taken from their waveforms as far as they go (`make column-retake`).
+
 **Supply spikes at the falling clock edges.** While the comparators are clocked every channel draws about 470 uA for a few ns at each falling CLK edge, when the codes change, and on the purely resistive rails the middle channels saw peaks of 60 mV at tt, 81 mV at ff and 39 mV at ss, above 20 mV for about 3 ns (column start-up runs with stand-ins for the discriminator and the logic). These are left as they are, since the decisions come half a cycle later; the rails have no decoupling capacitance modelled.
 
 **The logic bench exits zero on failure (R12).** With a planted fault the Verilator bench printed its failures and exited 0. Making it exit 1 made signoff count the planted logic fault as a run that could not be made, not as a caught fault. Fix: `make logic` exits non-zero on a failed check, and the sign-off's logic bench runs `make logic-figures`, which passes the failure count on as a figure.
