@@ -132,7 +132,7 @@ One channel run takes about 4 minutes at tt_1v20_27c (228 s in the sign-off run 
 | `make column-benches` | types out the column benches again |
 | `make column-retake` | takes the quarters' figures again from the waveforms that `make column-full` wrote, with the ctl of the checkout |
 
-The sign-off itself is `make signoff`, which runs `signoff run signoff/moolark.toml` and `signoff run signoff/moolark_csa.toml`. `signoff` is a tool this project needs and does not contain; only a last line of `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) installs what it uses, builds, runs the tests and the rule script, prints the pending list and runs the whole sign-off. On 2026-12-26 `bash .ci/run` passed on a clean clone of commit f9923a2 with an empty HOME in 4237 s (70.6 minutes) on eight cores, with the last lines quoted under Results; `make column-full` ran on four of those cores for most of that time, and the sign-off's spec check took 3686 s, most of it the column bench (five runs of 21 to 24 minutes each when alone). That is over the 30 minutes that the column's issue asks, and the pending list says so (ci_time). On 2026-12-25, before the column, it took 901 s.
+The sign-off itself is `make signoff`, which runs `signoff run signoff/moolark.toml` and `signoff run signoff/moolark_csa.toml`. `signoff` is a tool this project needs and does not contain; only a last line of `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) installs what it uses, builds, runs the tests and the rule script, prints the pending list and runs the whole sign-off. On 2026-12-26 `bash .ci/run` passed on a clean clone of commit f9923a2 with an empty HOME in 4237 s (70.6 minutes) on eight cores, with the last lines quoted under Results; `make column-full` ran on four of those cores for most of that time, and the sign-off's spec check took 3686 s, most of it the column bench (five runs of 21 to 24 minutes each when alone). That is over the 30 minutes that the column's issue asks, and the pending list says so (ci_time). On commit 89b5b67, with the machine to itself, it passed in 3918 s (65.3 minutes) with the same last lines and figures. On 2026-12-25, before the column, it took 901 s.
 
 ## Layout of the repository
 
