@@ -8,6 +8,8 @@ let times = time
 * the settled figures are read 0.1 us before the end of the run: the run's last point may fall a rounding step
 * short of t_end, and a measure there fails
 let t_settled = t_end - 0.1u
+* the early thresholds are read just before the first hit on any channel
+let t_before_hits = t1 - 0.1u
 
 meas tran t_en when v(en)=half rise=1
 meas tran t_done when v(done)=half rise=1
@@ -114,7 +116,6 @@ foreach channel $channels
   meas tran gap_second find gap at=t_second_decision
   meas tran gap_last find gap at=t_last_decision
   meas tran hit_last find v(hit{$channel}) at=t_last_decision
-  let t_before_hits = t1 - 0.1u
   meas tran gap_early find gap at=t_before_hits
   meas tran gap_end find gap at=t_settled
   let trim_step = abs(gap_first - gap_second) / 16

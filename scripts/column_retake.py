@@ -13,11 +13,18 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import gen_column_bench as bench_generator  # noqa: E402
 
 
 def standin(vdd):
     """The stand-in current of the benches' .param istandin, in amperes, for the corner's supply."""
-    return 82e-6 if vdd < 1.14 else (99e-6 if vdd > 1.26 else 90e-6)
+    if vdd < bench_generator.STANDIN_LOW_V:
+        return bench_generator.STANDIN_UA["low"] / 1e6
+    if vdd > bench_generator.STANDIN_HIGH_V:
+        return bench_generator.STANDIN_UA["high"] / 1e6
+    return bench_generator.STANDIN_UA["typical"] / 1e6
 
 
 def control_lines(bench):

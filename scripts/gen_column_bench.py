@@ -25,7 +25,11 @@ CI_ROLES = {0: 0, 31: 2, 32: 3, 63: 1}
 # The supply current that stands for each channel left out: a channel's own after calibration, with its
 # discriminator, at each corner, chosen by the corner's supply. The bench prints how far it lies from the
 # simulated channels' mean, which a row of the column bench holds within 5%.
-STANDIN = "{vdd < 1.14 ? 82u : (vdd > 1.26 ? 99u : 90u)}"
+# the DC current that stands for a channel left out, in uA, by the corner's supply: below LOW, above HIGH, between
+STANDIN_LOW_V, STANDIN_HIGH_V = 1.14, 1.26
+STANDIN_UA = {"low": 82, "high": 99, "typical": 90}
+STANDIN = (f"{{vdd < {STANDIN_LOW_V} ? {STANDIN_UA['low']}u : "
+           f"(vdd > {STANDIN_HIGH_V} ? {STANDIN_UA['high']}u : {STANDIN_UA['typical']}u)}}")
 
 THRESHOLD_FC = 1.0
 
