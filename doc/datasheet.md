@@ -14,7 +14,7 @@ The CSA core is drawn (23,248 um²) and every figure below that comes from a sim
 | IN | analog in | sensor electrode; collected electrons make the CSA output rise |
 | IREF | analog in | 2 uA reference current, sunk by the channel |
 | CLK | digital in | 1 MHz calibration clock |
-| EN | digital in | high runs the channel; low powers the bias down, closes the calibration switches and resets the logic |
+| EN | digital in | high runs the channel; low powers the bias down, closes the calibration switches and resets the logic. Raise EN only once VDD is within 1.08 to 1.32 V and CLK runs. |
 | OUT | analog out | shaper output, a negative-going pulse from its baseline |
 | DONE | digital out | calibration finished; high until EN falls |
 | TRIM[5:0] | digital out | trim code found, for test |
@@ -39,7 +39,7 @@ The three corners are tt_1v20_27c (typical, 1.2 V, 27 C), ss_1v08_0c (slow MOS a
 
 While EN is low the calibration switches are closed: the feedback capacitor is reset, the pseudo-resistor that biases the pMOS gate is bypassed, and the filters on the bias lines are shorted. When EN rises the bias starts, and the logic brings EN in through two flip-flops on the rising edge of CLK. After one settling cycle the code bits are tested from the MSB down, starting from mid-scale (100000). The comparator decides on each rising edge of CLK, and the logic keeps the bit under test if VS is still above its target and moves to the next bit on the falling edge. After the sixth bit the switches open and the comparator clock stops (RELEASE), and one cycle later DONE rises. The comparator's latch is cleared while its clock is stopped, so it draws no current.
 
-DONE rises on the eleventh falling edge of CLK after EN, so calibration takes 10 cycles by the count of the channel bench (the specification allows 12), or 9.5 to 10.5 us at 1 MHz depending on where EN falls in the cycle. In the channel bench EN rises at 2.3 us, 0.2 us before a falling edge, and DONE at 12.5 us. EN falling clears the logic, so every enable starts a new search. A hit that arrives before DONE is lost in the reset.
+DONE rises on the eleventh falling edge of CLK after EN, so calibration takes 10 cycles by the count of the channel bench (the specification allows 12), or 9.5 to 10.5 us at 1 MHz depending on where EN falls in the cycle. In the channel bench EN rises at 2.3 us, 0.2 us before a falling edge, and DONE at 12.5 us. EN falling clears the logic, so every enable starts a new search. The logic has no power-on reset, and the search runs at whatever supply it finds, so EN must be low while VDD comes up. With EN tied to VDD through a slow supply ramp the channel fails, because the search ends before the supply is in range and leaves the shared node far from its target. The code found is held until EN falls, and it does not follow the supply. After the supply has changed, raise EN again, because a move of the supply from one end of its range to the other after calibration takes the shared node outside the specification's 25 mV. A hit that arrives before DONE is lost in the reset.
 
 ```
 CLK rise    1     2     3     4     5     6     7     8     9     10    11
