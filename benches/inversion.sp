@@ -6,7 +6,7 @@ moolark inversion: inversion coefficient of the CSA's two input devices at the t
 
 * copies of the input devices, size and bulk as in moolark_csa, held at the channel's own terminal voltages
 * (tests/test_inversion_bench.py checks them against the schematic)
-xcopyn copyn_d copyn_g 0 0 sg13_lv_nmos w=20u l=1u ng=4
+xcopyn copyn_d copyn_g 0 0 sg13_lv_nmos w=200u l=0.13u ng=100
 vcopyn_d copyn_d 0 0
 vcopyn_g copyn_g 0 0
 xcopyp copyp_d copyp_g copyp_s copyp_s sg13_lv_pmos w=4u l=0.13u ng=1

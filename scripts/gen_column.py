@@ -31,7 +31,7 @@ RAIL_OHMS = RAIL_SHEET_OHMS * PITCH_UM / RAIL_WIDTH_UM
 # Each channel draws about 100 uA from VDD with its discriminator at tt; the VSS rail carries its three bias
 # copies as well.
 CHANNEL_AMPS = 100e-6
-STANDIN_AMPS = 90e-6
+STANDIN_AMPS = 93e-6
 
 # Signal lines on Metal3. Broadcast lines are 0.5 um wide at 0.103 Ohm/sq (the high corner, 0.088 typical).
 # Every line has about 0.2 fF/um to its neighbours and the substrate, so 50 fF a pitch. A line of one channel

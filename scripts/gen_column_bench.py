@@ -27,7 +27,7 @@ CI_ROLES = {0: 0, 31: 2, 32: 3, 63: 1}
 # simulated channels' mean, which a row of the column bench holds within 5%.
 # the DC current that stands for a channel left out, in uA, by the corner's supply: below LOW, above HIGH, between
 STANDIN_LOW_V, STANDIN_HIGH_V = 1.14, 1.26
-STANDIN_UA = {"low": 82, "high": 99, "typical": 90}
+STANDIN_UA = {"low": 85, "high": 102, "typical": 93}
 STANDIN = (f"{{vdd < {STANDIN_LOW_V} ? {STANDIN_UA['low']}u : "
            f"(vdd > {STANDIN_HIGH_V} ? {STANDIN_UA['high']}u : {STANDIN_UA['typical']}u)}}")
 

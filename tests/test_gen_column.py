@@ -52,7 +52,7 @@ def test_ports_of_both_columns():
     assert full[9:] == [f"IN{k}" for k in range(64)] + [f"HIT{k}" for k in range(64)]
     ci = element(gen_column.ci_column(), ".subckt")
     assert ci[1:] == ["moolark_column_ci", "VDD", "VSS", "IREF", "ITHR", "CLK", "EN", "DONE",
-                      "IN0", "IN31", "IN32", "IN63", "HIT0", "HIT31", "HIT32", "HIT63", "params:", "istandin=90u"]
+                      "IN0", "IN31", "IN32", "IN63", "HIT0", "HIT31", "HIT32", "HIT63", "params:", "istandin=93u"]
 
 
 def test_each_channel_gets_its_own_copies():

@@ -79,13 +79,13 @@ C {devices/lab_pin.sym} 1220 -800 0 1 {name=l28 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -650 0 0 {name=Mccs[7:0] l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {cascode; without it DIBL adds a quarter} 440 -710 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -680 0 1 {name=l97 lab=IBCSA}
-C {devices/lab_pin.sym} 380 -650 0 0 {name=l98 lab=VCASN}
+C {devices/lab_pin.sym} 380 -650 0 0 {name=l98 lab=VCM}
 C {devices/lab_pin.sym} 420 -620 0 1 {name=l99 lab=CSC}
 C {devices/lab_pin.sym} 420 -650 0 1 {name=l100 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -650 0 0 {name=Mctg[3:0] l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {cascode} 840 -710 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 -680 0 1 {name=l101 lab=VTARGET}
-C {devices/lab_pin.sym} 780 -650 0 0 {name=l102 lab=VCASN}
+C {devices/lab_pin.sym} 780 -650 0 0 {name=l102 lab=VCM}
 C {devices/lab_pin.sym} 820 -620 0 1 {name=l103 lab=TGC}
 C {devices/lab_pin.sym} 820 -650 0 1 {name=l104 lab=VSS}
 
@@ -178,19 +178,19 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l74 lab=PS}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l75 lab=IPR}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l76 lab=VDD}
 
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=Rcn w=0.5e-6 l=108.07e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {55k, between cascode room at ff (60k: INL 1.10% at ff wcs) and input drain room (40k: ENC 204 e- at ff)} 20 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=Rcn w=0.5e-6 l=68.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {35k. The CSA input drain sits at 0.10 to 0.15 V, which its weak inversion needs, and leaves the cascode 0.13 V at ff} 20 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 370 0 1 {name=l77 lab=VCASN}
 C {devices/lab_pin.sym} 0 430 0 1 {name=l78 lab=CN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=Mncn l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=Mncn l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {nMOS cascode replica, its density at 2 uA} 240 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 370 0 1 {name=l79 lab=CN}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l80 lab=CN}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l81 lab=VSS}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l82 lab=VSS}
 
-C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=Rcp w=0.5e-6 l=462.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {235k at 2 uA; VSD of the pMOS input is this drop less the 0.18 V target drop, and at ss the replica reads low} 420 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=Rcp w=0.5e-6 l=383.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {195k at 2 uA; VSD of the pMOS input is this drop less the 0.18 V target drop. Any more and the pMOS cascode loses its 0.1 V at the 10 fC peak at ss, where the CSA output rests near 0.46 V} 420 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 370 0 1 {name=l83 lab=VDD}
 C {devices/lab_pin.sym} 400 430 0 1 {name=l84 lab=CP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=Mpcp l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -241,3 +241,20 @@ C {sg13g2_pr/cap_cmim.sym} 1400 400 0 0 {name=Ctg model=cap_cmim w=25.8e-6 l=25.
 T {1 pF against comparator kickback} 1420 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 370 0 1 {name=l95 lab=VDD}
 C {devices/lab_pin.sym} 1400 430 0 1 {name=l96 lab=VTARGET}
+
+T {mirror cascode gate} -20 1020 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1100 0 0 {name=Mpcm[3:0] l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2 uA} 440 1040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 1070 0 1 {name=l200 lab=VDD}
+C {devices/lab_pin.sym} 380 1100 0 0 {name=l201 lab=PB}
+C {devices/lab_pin.sym} 420 1130 0 1 {name=l202 lab=VCM}
+C {devices/lab_pin.sym} 420 1100 0 1 {name=l203 lab=VDD}
+C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=Rcm w=0.5e-6 l=108.07e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {55k. The CSA's cascode gate is too low for the 4u/1u cascodes of the CSA reference and the target, so they get this one} 20 1040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 1070 0 1 {name=l204 lab=VCM}
+C {devices/lab_pin.sym} 0 1130 0 1 {name=l205 lab=CM}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=Mncm l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 1070 0 1 {name=l206 lab=CM}
+C {devices/lab_pin.sym} 180 1100 0 0 {name=l207 lab=CM}
+C {devices/lab_pin.sym} 220 1130 0 1 {name=l208 lab=VSS}
+C {devices/lab_pin.sym} 220 1100 0 1 {name=l209 lab=VSS}

@@ -91,15 +91,15 @@ C {devices/lab_pin.sym} 280 -400 0 0 {name=l28 lab=VCP}
 C {devices/lab_pin.sym} 320 -370 0 1 {name=l29 lab=OUT}
 C {devices/lab_pin.sym} 320 -400 0 1 {name=l30 lab=VS}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=Mnc l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {nMOS cascode} 640 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=Mnc l=0.5u w=48u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {nMOS cascode, near weak inversion so that 0.13 V across it is enough at ff; gate from its own reference} 640 -460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l31 lab=OUT}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l32 lab=VCN}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l33 lab=ND}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l34 lab=VSS}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=Mn l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {nMOS input, gm/ID near 17 at 40 uA; VGS 0.25 V at ff keeps the cascode saturated} 940 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=Mn l=0.13u w=200u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {nMOS input in weak inversion at 40 uA (IC 0.03 to 0.08). Minimum length keeps its gate near 150 fF; 2 um fingers raise VGS to 0.27 V at ff, which the cascode needs} 940 -460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -430 0 1 {name=l35 lab=ND}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l36 lab=IN}
 C {devices/lab_pin.sym} 920 -370 0 1 {name=l37 lab=VSS}
@@ -183,14 +183,14 @@ C {devices/lab_pin.sym} 530 600 0 0 {name=l114 lab=CAL_N}
 C {devices/lab_pin.sym} 570 630 0 1 {name=l115 lab=VCP}
 C {devices/lab_pin.sym} 570 600 0 1 {name=l116 lab=VDD}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=Mfcn l=80u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {as the pMOS cascode filter} 840 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=Mfcn l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Half the pMOS filter. Its own gate leaks nanoamps into VCN at ff, and the offset that builds up after the bypass opens grows with the square of its length. The input feels VCN through its drain (DIBL), so a long one delays the baseline after DONE} 840 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l117 lab=VCASN}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l118 lab=VDD}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l119 lab=VCN}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l120 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=Ccn model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-T {1 pF} 1020 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=Ccn model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {2 pF, which keeps the corner of the longer filter and halves its kT/C} 1020 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 570 0 1 {name=l121 lab=VCN}
 C {devices/lab_pin.sym} 1000 630 0 1 {name=l122 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=Mbcnn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -7,11 +7,11 @@ array set size {
   Mref  {8 1 1}       Mtop  {8 1 1}       Rdr   {0.5 29.3}      Rdt   {0.5 29.3}
   Mflt  {0.15 40 1}   Mflt2 {0.15 40 1}   Cflt  {51.6 51.6}
   Msfn  {0.5 0.13 1}  Msfp  {0.5 0.13 1}
-  Mp    {4 0.13 1}    Mpc   {40 0.3 4}    Mnc   {24 0.5 4}      Mn    {20 1 4}
+  Mp    {4 0.13 1}    Mpc   {40 0.3 4}    Mnc   {48 0.5 4}      Mn    {200 0.13 100}
   Cc    {12.9 12.9}   Mpr   {0.15 5 1}    Mprr  {43.5 5 290}    Mprf  {2 1 1}
   Mbpn  {0.5 0.13 1}  Mbpp  {0.5 0.13 1}
   Mfcp  {0.15 80 1}   Ccp   {25.8 25.8}   Mbcpn {0.5 0.13 1}    Mbcpp {0.5 0.13 1}
-  Mfcn  {0.15 80 1}   Ccn   {25.8 25.8}   Mbcnn {0.5 0.13 1}    Mbcnp {0.5 0.13 1}
+  Mfcn  {0.15 40 1}   Ccn   {36.5 36.5}   Mbcnn {0.5 0.13 1}    Mbcnp {0.5 0.13 1}
   Cf    {5.7 5.7}     Mrst  {1.2 2 1}     Mrr   {80 2 67}       Cb    {8.1 8.1}
   Mrsn  {0.5 0.13 1}  Mrsp  {0.5 0.13 1}
 }
@@ -259,7 +259,7 @@ proc ringpin {name side x tname} {
 set x 2.0
 mos Mfcp n $x 2.0 1
 mos Mfcn n [expr {$x + 1.0}] 4.7 1
-ring Rfc p [expr {$x - 1.0}] 1.0 [expr {[right Mfcn] + 1.0}] [expr {[top Mfcn] + 1.0}]
+ring Rfc p [expr {$x - 1.0}] 1.0 [expr {max([right Mfcp], [right Mfcn]) + 1.0}] [expr {[top Mfcn] + 1.0}]
 
 track vss0 VSS 0.0
 set y [expr {[top Rfc] + 1.1}]

@@ -28,13 +28,16 @@ C {devices/lab_pin.sym} 300 -30 0 0 {name=l3 lab=A}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l4 lab=X}
 
 T {feedback, on its own pin FB so that a bench can open the loop} 580 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R2 w=0.5e-6 l=887e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {456 kOhm to match R1 C1} 620 -50 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R2A w=0.5e-6 l=507.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {522 kOhm in two halves to match R1 C1. As one 1015 um rppd it made every transient iteration five times slower at ss_1v08_0c with the extracted CSA} 620 -50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l5 lab=FB}
-C {devices/lab_pin.sym} 600 30 0 0 {name=l6 lab=X}
+C {devices/lab_pin.sym} 600 30 0 0 {name=l6 lab=R2M}
+C {sg13g2_pr/rppd.sym} 750 0 0 0 {name=R2B w=0.5e-6 l=507.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 750 -30 0 0 {name=l190 lab=R2M}
+C {devices/lab_pin.sym} 750 30 0 0 {name=l191 lab=X}
 
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C2 model=cap_cmim w=13.75e-6 l=13.75e-6 m=1 spiceprefix=X}
-T {286 fF for a gain C1/C2 of 3.5} 920 -50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C2 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+T {250 fF for a gain C1/C2 of 4.0} 920 -50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l7 lab=FB}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l8 lab=X}
 
@@ -47,7 +50,7 @@ C {devices/lab_pin.sym} 1200 30 0 0 {name=l10 lab=VSS}
 
 T {feedback short while CAL is high} 1480 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {Shorts R2 and C2 during calibration, so OUT holds the baseline while the CSA resets and the trim steps. Minimum size: its charge is about 1 mV at OUT and decays in R2 C2} 1540 -50 0 0 0.15 0.15 {}
+T {Shorts R2A, R2B and C2 during calibration, so OUT holds the baseline while the CSA resets and the trim steps. Minimum size: its charge is about 1 mV at OUT and decays in R2 C2 (R2 is R2A plus R2B)} 1540 -50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l65 lab=FB}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l66 lab=CAL}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l67 lab=X}
