@@ -10,6 +10,9 @@ CHANNELS = 64
 CI_CHANNELS = (0, 31, 32, 63)
 QUARTER = 16
 HIT_TIMES = (46e-6, 71e-6)
+# Each channel of a bench takes its hits this much after the channel before it. Three discriminators releasing HIT
+# in the same instant, after equal 2 fC hits, stopped ngspice with "timestep too small".
+HIT_STAGGER = 0.2e-6
 
 # Each channel plays one role, by its place in the column: the charge of its hits at the two times, in fC (0 for
 # none). Every channel takes 2 fC once, and a channel with 10 fC at the first time has a neighbour with no hit
@@ -116,11 +119,12 @@ def deck(quarter=None):
     lines += [f"xcolumn vdd 0 iref ithr clk en done {pins} {subcircuit} istandin={{istandin}}", "", "* sensors"]
     lines += [f"xsensor{k} in{k} 0 moolark_sensor" for k in channels]
 
-    lines += ["", "* hits of 4.5 ns, in fC at " + ", ".join(microseconds(t) for t in HIT_TIMES)]
-    for k in channels:
+    lines += ["", "* hits of 4.5 ns, in fC at " + ", ".join(microseconds(t) for t in HIT_TIMES)
+              + f", each channel {microseconds(HIT_STAGGER)} after the one before it"]
+    for position, k in enumerate(channels):
         charges = role(k, ci)
         lines.append(f"* channel {k}: " + ", ".join(f"{q:g}" if q else "none" for q in charges))
-        points = [pulse(q, t) for q, t in zip(charges, HIT_TIMES) if q]
+        points = [pulse(q, t + position * HIT_STAGGER) for q, t in zip(charges, HIT_TIMES) if q]
         lines.append(f"iq{k} in{k} 0 pwl(0 0 " + "\n+ ".join(points) + ")")
 
     lines += ["", "* loads", "cdone done 0 10f"]
@@ -149,11 +153,12 @@ def deck(quarter=None):
     lines += ["", f'set channels = ( {" ".join(str(k) for k in channels)} )']
     lines += [f"let t{n + 1} = {microseconds(t)}" for n, t in enumerate(HIT_TIMES)]
     lines += [f"let t_end = {stop}", "let t_power_from = 35u", "let t_power_to = 45u"]
-    for k in channels:
+    for position, k in enumerate(channels):
         charges = role(k, ci)
         fires = [n + 1 for n, q in enumerate(charges) if q >= 2 * THRESHOLD_FC] + [0, 0]
         two = charges.index(2.0) + 1
-        lines += [f"compose fires_{k} values {fires[0]} {fires[1]}", f"let two_{k} = t{two}"]
+        lines += [f"compose fires_{k} values {fires[0]} {fires[1]}",
+                  f"let two_{k} = t{two} + {microseconds(position * HIT_STAGGER)}"]
     lines += ["source benches/column.ctl", ".endc", ".end", ""]
     return "\n".join(lines)
 

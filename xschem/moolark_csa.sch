@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 620 -370 0 1 {name=l33 lab=ND}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l34 lab=VSS}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=Mn l=0.13u w=200u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {nMOS input in weak inversion at 40 uA (IC 0.03 to 0.08). Minimum length keeps its gate near 150 fF; 2 um fingers raise VGS to 0.27 V at ff, which the cascode needs} 940 -460 0 0 0.2 0.2 {}
+T {nMOS input in weak inversion at 40 uA (IC 0.03 to 0.08). Minimum length keeps its gate near 190 fF; 2 um fingers raise VGS to 0.27 V at ff, which the cascode needs} 940 -460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -430 0 1 {name=l35 lab=ND}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l36 lab=IN}
 C {devices/lab_pin.sym} 920 -370 0 1 {name=l37 lab=VSS}

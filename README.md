@@ -2,7 +2,7 @@
 
 Moolark is a readout channel and a 64-channel column of them for a hybrid-pixel X-ray chip on IHP SG13G2: a self-calibrating charge-sensitive amplifier (CSA) followed by a CR-RC shaper, delivered as hard IP for analog designers. It runs from one 1.2 V supply (1.08 to 1.32 V, 0 to 70 C) on sg13_lv devices and reads a 1 pF sensor with 100 pA of leakage at about 200 ns peaking.
 
-The CSA is a cascoded current-reuse inverter with both input devices in weak inversion. The nMOS gate is the input, and the pMOS gate is AC-coupled through C_c and biased from a 6-bit trim DAC through a MOS pseudo-resistor. At enable, a successive-approximation search (SystemVerilog, run inside ngspice through d_cosim and Verilator) trims the DAC until the shared source node VS of the two input devices sits at its target, so the top current source keeps its headroom at every corner. The code found is held until EN falls and does not follow the supply, so EN must be raised again after the supply has changed. The calibration switches open one cycle before DONE rises, the comparator clock stops and its latch is cleared, and the channel accepts charge. The CSA is drawn in Magic and every row is simulated with its extracted netlist. The design notes in `doc/` explain the choices, with the noise trade and the reset.
+The CSA is a cascoded current-reuse inverter. Its input nMOS runs in weak inversion, while its input pMOS runs in moderate inversion (inversion coefficient 4 to 8), short of the weak inversion that the specification names: a pMOS wide enough for it leaks so much gate current through the pseudo-resistor that the shared node ends far from its target (design failures, Input inversion). The nMOS gate is the input, and the pMOS gate is AC-coupled through C_c and biased from a 6-bit trim DAC through a MOS pseudo-resistor. At enable, a successive-approximation search (SystemVerilog, run inside ngspice through d_cosim and Verilator) trims the DAC until the shared source node VS of the two input devices sits at its target, so the top current source keeps its headroom at every corner. The code found is held until EN falls and does not follow the supply, so EN must be raised again after the supply has changed. The calibration switches open one cycle before DONE rises, the comparator clock stops and its latch is cleared, and the channel accepts charge. The CSA is drawn in Magic and every row is simulated with its extracted netlist. The design notes in `doc/` explain the choices, with the noise trade and the reset.
 
 The column places 64 channels on a 250 um pitch, each with a discriminator (moolark_disc) behind its shaper, on supply rails fed from both ends, with one column bias (moolark_colbias) and one calibration controller (`rtl/moolark_column_cal.sv`). At enable the controller runs the channel's search once for the whole column and broadcasts the bit under test; in the same ten cycles each channel trims its shared node and, with the shaper's feedback shorted, its discriminator threshold against its own baseline, so the 64 thresholds come out equal without a threshold scan. The column is first-cut transistors at this stage: its discriminator is a schematic, and its logic has no bench or flow of its own yet (`signoff/pending`). `doc/column.md` describes it.
 

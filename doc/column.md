@@ -72,7 +72,7 @@ The column runs in two forms. The CI column holds channels 0, 31, 32 and 63 with
 
 ## Benches
 
-`benches/column.sp` (CI) and `benches/column_quarterQ.sp` (`make column-full`) are typed out by `scripts/gen_column_bench.py`, and `benches/column.ctl` takes their figures. The bench ramps the supply, IREF and ITHR over 1 us, starts the clock at 19 us and raises EN at 20.3 us, between clock edges. EN waits that long because the column bias's copy lines to the far channels charge slowly: with EN at 2.3 us, channels 31, 32 and 63 trimmed their thresholds on a VTH that was still moving, and channel 63 fired on 0.5 fC (four-channel bench at tt_1v20_27c). The clock runs three cycles past DONE and stops. Every channel then takes hits at 46 and 71 us by its place in the column:
+`benches/column.sp` (CI) and `benches/column_quarterQ.sp` (`make column-full`) are typed out by `scripts/gen_column_bench.py`, and `benches/column.ctl` takes their figures. The bench ramps the supply, IREF and ITHR over 1 us, starts the clock at 19 us and raises EN at 20.3 us, between clock edges. EN waits that long because the column bias's copy lines to the far channels charge slowly: with EN at 2.3 us, channels 31, 32 and 63 trimmed their thresholds on a VTH that was still moving, and channel 63 fired on 0.5 fC (four-channel bench at tt_1v20_27c). The clock runs three cycles past DONE and stops. Every channel then takes hits at 46 and 71 us by its place in the column, each channel of the bench 0.2 us after the one before it (0.6 us over the four-channel bench, 3 us over a quarter), so that no two discriminators release HIT in the same instant (design failures, A mismatch sample of the column stops after its hits):
 
 | Role (channel mod 4 in a quarter; CI channel) | at 46 us | at 71 us |
 |---|---|---|
@@ -83,7 +83,7 @@ The column runs in two forms. The CI column holds channels 0, 31, 32 and 63 with
 
 So every channel takes 2 fC once, some take 0.5 fC, one has no hit while its neighbour takes 10 fC, and the 10 fC channel's other neighbour takes 0.5 fC. A channel fails if its shared node is more than 25 mV from its target just after DONE or at the end of the run, if HIT misses its 2 fC (or 10 fC) hit, or if HIT rises anywhere else after DONE. The threshold of a channel is the step of OUT - VTH from the trim code it found, with I_thr off, to the calibrated threshold, taken just before the first, second and last decisions and just before the 2 fC hit; taking OUT with VTH cancels VREF, which both follow while the bias is still settling. The trim's residual of under one step is not in that figure. Its value in electrons uses the channel's own 2 fC peak, taken from the baseline just before the hit. The power per channel is the mean of the simulated channels' own supply power from 35 to 45 us, taken from the column's supply pin, plus a 64th of the column bias and of the logic with its drivers; the DC currents that stand for the channels left out are not in it. The bench checks those stand-ins against the simulated channels' own mean current (row column_standin, at most 5%).
 
-The four-channel bench runs at the sign-off's relative tolerance of 1e-4 with one setting of its own: ngspice lowers the time-step tolerance trtol from 7 to 1 in any circuit with XSPICE devices, and `set xtrtol=7` keeps ngspice's default. At tt_1v20_27c and ff_1v32_70c that run took about 23 minutes (7074 and 7233 time points) against 37 minutes with trtol 1, with the same figures to within 0.01 mV at tt_1v20_27c (vs_err_mv 5.35, channel 0's threshold 16.14 against 16.06 to 16.36 mV over the channels). Looser settings that would have halved the run failed: at a relative tolerance of 1e-3 with trtol 1 the runs at ff_1v32_70c and in mismatch sample 1 at ss_1v08_0c stopped with "timestep too small" at a clock edge at 28 us; at 1e-3 with trtol 7 the run at tt_1v20_27c stopped at 10.1 us during power-up, after steps of 0.9 us while the middle channels' trim units swung their drains by half a volt; and with breakpoints every 0.5 us until EN added, the runs at ss_1v08_0c and in mismatch sample 1 at tt_1v20_27c stopped at 0.3 us, on the supply's ramp, both at 1e-3 with trtol 7 and at 1e-4 with trtol 70. With these settings the runs at the three corners and in mismatch sample 1 at tt_1v20_27c passed, and the run of mismatch sample 2 stopped with "timestep too small" at 71.5 us, just after the second hits (`signoff sim signoff/moolark.toml column --samples 2 -j 4` of 2026-12-26); the pending list keeps column_shared_node_mismatch open for it. KLU, which had shortened a one-channel run, stopped every run at 10 ns with the sign-off's options. The quarter benches of `make column-full` run at 1e-3 with trtol 1, as in the run recorded below.
+The four-channel bench runs at the sign-off's relative tolerance of 1e-4 with one setting of its own: ngspice lowers the time-step tolerance trtol from 7 to 1 in any circuit with XSPICE devices, and `set xtrtol=7` keeps ngspice's default. At tt_1v20_27c and ff_1v32_70c that run took about 23 minutes (7074 and 7233 time points) against 37 minutes with trtol 1, with the same figures to within 0.01 mV at tt_1v20_27c (vs_err_mv 5.35, channel 0's threshold 16.14 against 16.06 to 16.36 mV over the channels). Looser settings that would have halved the run failed: at a relative tolerance of 1e-3 with trtol 1 the runs at ff_1v32_70c and in mismatch sample 1 at ss_1v08_0c stopped with "timestep too small" at a clock edge at 28 us; at 1e-3 with trtol 7 the run at tt_1v20_27c stopped at 10.1 us during power-up, after steps of 0.9 us while the middle channels' trim units swung their drains by half a volt; and with breakpoints every 0.5 us until EN added, the runs at ss_1v08_0c and in mismatch sample 1 at tt_1v20_27c stopped at 0.3 us, on the supply's ramp, both at 1e-3 with trtol 7 and at 1e-4 with trtol 70. With these settings and the hits at the same instant in every channel, the run of mismatch sample 2 at tt_1v20_27c stopped with "timestep too small" at 71.5 us, just after the second hits (`signoff sim signoff/moolark.toml column --samples 2 -j 4` of 2026-12-26), and later the nominal run at tt_1v20_27c at 71.49 us; with the hits 0.2 us apart all five runs ran to their end (`signoff sim signoff/moolark.toml column --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 2 -j 5` of 2026-12-27). The quarter benches take the same spacing, which no quarter run has had yet. KLU, which had shortened a one-channel run, stopped every run at 10 ns with the sign-off's options. The quarter benches of `make column-full` run at 1e-3 with trtol 1, as in the run recorded below.
 
 ## Results
 

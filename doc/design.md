@@ -22,6 +22,19 @@ The calibration switches (the feedback reset, the pseudo-resistor bypass and the
 
 The DAC string hangs from VDD through a pMOS diode (1u/0.13u at 10 uA) that has the same current density as the 4u/0.13u input pMOS at 40 uA and sits in its own well tied to its source. The tap voltage therefore follows the input pMOS's VSG, and the code only has to cover the difference between the two, plus mismatch. The string is 64 units of 250 Ohm, a 2.5 mV step. The target is a current from the bias into a 90 kOhm resistor hanging from VDD.
 
+## Inversion of the inputs
+
+The inversion bench trims the channel by .op, opens the switches, and holds a copy of each input device at that device's own terminal voltages. It sweeps the copy's gate and takes gm/ID as d ln(ID)/dVGS. The ratio of gm/ID at the operating point to its peak over the sweep, the device's subthreshold maximum, gives the inversion coefficient through the EKV interpolation gm/ID = max * 2/(1 + sqrt(1 + 4 IC)). Weak inversion is an inversion coefficient below 0.1, where gm/ID is within about 8% of its maximum. From the sign-off run of CI on 2026-12-26 (extracted CSA):
+
+| Input device | Size | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
+|---|---|---|---|---|
+| nMOS, inversion coefficient (gm/ID, 1/V) | 200u/0.13u, 100 fingers | 0.049 (26.1) | 0.074 (30.8) | 0.032 (22.9) |
+| pMOS, inversion coefficient (gm/ID, 1/V) | 4u/0.13u | 5.9 (9.0) | 8.3 (9.1) | 4.0 (8.8) |
+
+The nMOS reaches weak inversion at minimum length. At 1 um it would take 540 um of width and several pF of gate, while 200u/0.13u has about 190 fF (140 fF for the 20u/1u it replaced). The short channel has its price, and the bias and shaper pay it. Its gm/gds is only 8 to 11, so the CSA has less loop gain and about a tenth less charge gain, which the shaper's gain C1/C2 of 4.0 makes up. The CSA output rests at the input's VGS, which in weak inversion spreads further over the corners, from 0.276 V at ff_1v32_70c to 0.457 V at ss_1v08_0c. The 2 um fingers lift the VGS by about 30 mV at the same inversion, which the nMOS cascode needs at ff (Cascode bias, below). At ss the pMOS cascode needs the room instead, so Rcp is 195 kOhm, which leaves the pMOS input 0.17 to 0.23 V of VSD. The short input also feels its drain through DIBL, so any movement of the nMOS cascode's filtered gate reaches the input. That filter is a 0.15/40 um nMOS into 2 pF, because the filter device's own gate leaks nanoamps at ff and a longer one delayed the baseline after DONE.
+
+The pMOS stays at 4u/0.13u, in moderate inversion. At 40 uA weak inversion would take about 200 um at 0.13 um. Its gate current, mostly tunnelling through the source overlap, grows with the width, and it flows through the pseudo-resistor of at least 1 GOhm, where every 10 pA moves VS by about 12 mV once the bypass opens. A 200 um pMOS leaks 58 pA at tt and 168 pA at ff, and the search ends at code 0 with VS 137 mV off its target. Even 8 um moved the shared node at ff_1v32_70c by a third more. The design failures (Input inversion) give the runs, and the pending list keeps the specification's weak inversion for the pMOS open.
+
 ## Noise and the place of the pMOS
 
 The pMOS adds transconductance only above gm_p/(2 pi C_dec). With C_dec at 5 pF the design review (Review of the first landing, R6) puts that near 12 MHz, so in the shaper's band the amplifier is an nMOS-input stage whose load adds noise. The noise breakdown bench measures both, in `signoff sim signoff/moolark.toml noise_breakdown --schematic --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0` of 2026-12-25 (schematic CSA, 1 pF sensor, cascode reference at 55k). At 1 MHz the pMOS gives 10.8% of the input transconductance at tt_1v20_27c (69 uS against 575 uS of the nMOS), 10.0% at ss_1v08_0c and 14.5% at ff_1v32_70c. The table gives the output noise power by mechanism from the same run.
@@ -46,7 +59,7 @@ In the sign-off run of 2026-12-25 (`signoff run signoff/moolark.toml -j 6`, extr
 
 ## Cascode bias
 
-The nMOS cascode's gate is a diode plus a resistor (the cascode reference) in the bias cell, and the resistor sets the input nMOS's drain. The CSA output sits at the input's VGS, lowest at fast MOS and hot (0.29 V), and the input device and the cascode share those few hundred millivolts. With 60k the input drain sat at 0.20 V at ff_1v32_70c with wcs passives, the cascode fell into its linear region, and the gain rose with the hit's size (INL 1.10%). With 40k the input drain fell to 0.11 V and the input device lost transconductance (ENC 203.6 e- at ff_1v32_70c). We took 55k. The crossings record gives the runs behind each value.
+The nMOS cascode's gate comes from a branch of its own in the bias cell, 2 uA through a diode at the cascode's current density and a 35 kOhm resistor (the cascode reference), and the resistor sets the input nMOS's drain. The CSA output rests at the input's VGS, lowest at fast MOS and hot (0.276 V at ff_1v32_70c), and the input and the cascode share that. The reference leaves the input drain at 0.11 to 0.14 V over the corners and crossings, enough for its weak inversion, and the 48u/0.5u cascode, near weak inversion itself, makes do with the rest. The cascodes of the bias cell's CSA reference and target mirrors are 4u/1u devices at 0.5 uA, whose drains fell to 0.12 V on the CSA's lower gate and took the top source down to 37.5 uA, so they keep the earlier 55 kOhm branch on a net of their own (VCM).
 
 ## Reset
 

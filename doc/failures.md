@@ -140,10 +140,31 @@ These come from the work on the 64-channel column: the discriminator, the column
 
 **Column bench stops with "timestep too small".** At a relative tolerance of 1e-3, chosen to halve the run, the four-channel bench stopped at a clock edge at 28 us at ff_1v32_70c and in mismatch sample 1 at ss_1v08_0c, and the sign-off failed. Looser step control (trtol 7 in place of the 1 that ngspice forces on circuits with XSPICE devices) with 1e-3 stopped the run at tt_1v20_27c at 10.1 us during power-up, after steps of 0.9 us; breakpoints every 0.5 us until EN then moved the stops to 0.3 us on the supply's ramp at ss_1v08_0c and in a mismatch sample at tt_1v20_27c, also with Newton at 1e-4 and trtol 70. Fix: the bench runs at the sign-off's 1e-4 with trtol 7 (`set xtrtol=7`), about 23 minutes a run against 37 with trtol 1, and the run's figures agree with those at trtol 1 (column notes, Benches).
 
-**A mismatch sample of the column stops after its hits.** With the bench at 1e-4 and trtol 7, mismatch sample 2 at tt_1v20_27c stopped with "timestep too small" at 71.5 us, while the other four runs of the bench passed. A copy of the deck that saved every node showed the discriminators of channels 31, 32 and 63 releasing HIT together at that moment, 0.5 us after their 2 fC hits, their gain stages' outputs rising through the kit inverter's threshold, whose HIT edges reach the d_cosim instance through its bridges. The same sample with trapezoidal integration (`.option method=trap`) ran past 72 us. Not fixed yet: trapezoidal integration has not been run on the other corners and sample, so the bench stays as it is and the pending list keeps column_shared_node_mismatch open with sample 1's figure.
+**A mismatch sample of the column stops after its hits.** With the bench at 1e-4 and trtol 7, mismatch sample 2 at tt_1v20_27c stopped with "timestep too small" at 71.5 us, while the other four runs of the bench passed. A copy of the deck that saved every node showed the discriminators of channels 31, 32 and 63 releasing HIT together at that moment, 0.5 us after their 2 fC hits, their gain stages' outputs rising through the kit inverter's threshold, whose HIT edges reach the d_cosim instance through its bridges. The same sample with trapezoidal integration (`.option method=trap`) ran past 72 us. After the input nMOS went to weak inversion, CI stopped the nominal run at tt_1v20_27c in the same way, at 71.49 us (`bash .ci/run` on a clean clone of commit 37ed476). Fix: each channel of a column bench takes its hits 0.2 us after the channel before it (`scripts/gen_column_bench.py`, 0.6 us over the four-channel bench and 3 us over a quarter, inside the 5 us in which the ctl counts HIT edges), so no two discriminators release HIT in the same instant. With it all five runs of the four-channel bench ran to their end with no channel failed, mismatch sample 2 included (`signoff sim signoff/moolark.toml column --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 2 -j 5` of 2026-12-27, about 50 minutes a run with eight runs on the eight cores).
 
 **Three quarters of the full column stop.** `make column-full` at tt_1v20_27c ran its quarters of 16 channels at the 1e-3 and trtol 1 that the four-channel bench used then. Quarters 1 and 3 stopped with "timestep too small" at clock edges during calibration (28.0 and 29.0 us), as the four-channel bench had at ff_1v32_70c, and quarter 2 at 71.5 us, just after the second hits, as the four-channel bench's mismatch sample 2 does at 1e-4. Only quarter 0 ran to its end (0 channels failed). Not fixed yet: the quarters are to run again at the four-channel bench's settings, and the figures of the stopped runs are taken from their waveforms as far as they go (`make column-retake`).
 
 **Supply spikes at the falling clock edges.** While the comparators are clocked every channel draws about 470 uA for a few ns at each falling CLK edge, when the codes change, and on the purely resistive rails the middle channels saw peaks of 60 mV at tt, 81 mV at ff and 39 mV at ss, above 20 mV for about 3 ns (column start-up runs with stand-ins for the discriminator and the logic). These are left as they are, since the decisions come half a cycle later; the rails have no decoupling capacitance modelled.
 
 **The logic bench exits zero on failure (R12).** With a planted fault the Verilator bench printed its failures and exited 0. Making it exit 1 made signoff count the planted logic fault as a run that could not be made, not as a caught fault. Fix: `make logic` exits non-zero on a failed check, and the sign-off's logic bench runs `make logic-figures`, which passes the failure count on as a figure.
+
+## Input inversion
+
+The inversion bench, added when the specification's "nMOS and pMOS in weak inversion" was checked, put the 20u/1u input nMOS at an inversion coefficient of 2.71 and the 4u/0.13u pMOS at 5.27 at tt_1v20_27c (extracted CSA), where weak inversion means below 0.1. No bench had measured it, and the ENC, the only row that it reaches, was met. The attempts below ran the noise, linearity, pulse, pseudo, inversion and channel benches with `signoff sim` on edited netlists on 2026-12-26, on the schematic CSA unless marked, and are compared with the same benches on the unedited schematic in the same session (1 fC gain 17.2, 16.5 and 16.4 mV/fC, ENC 150.7, 136.5 and 176.3 e- at tt, ss and ff; pMOS cascode 0.099 V at the 10 fC peak at ss_1v08_0c; INL 0.86% at ff_1v32_70c_wcs).
+
+**nMOS, first attempt: 200u/0.13u in 10 um fingers.** A device sweep puts the inversion coefficient of 200 um at 0.13 um between 0.03 and 0.07 at 40 uA. The length must be short, because at 1 um weak inversion takes 540 um of width and several pF of gate. The CSA output rests at the input's VGS, which fell to 0.243 V at ff_1v32_70c, and with the input drain at 0.162 V the nMOS cascode had 86 mV and ran linear: the 1 fC gain at ff_1v32_70c fell to 10.9 mV/fC. A 96u/1u cascode with its reference at 35k brought it back to 13.4 mV/fC but gave an INL of 1.43% at ff_1v32_70c_wcs, and the pMOS cascode kept only 0.089 V at ss_1v08_0c, where the input's VGS rose by about 25 mV.
+
+**nMOS, second attempt: 2 um fingers.** Narrow fingers raise the input's VGS by about 30 mV (0.276 V at ff_1v32_70c) at the same inversion. With the old cascode, its reference at 45k and Rcp at 205k, the INL at ff_1v32_70c_wcs was 1.20%, where the wcs reference resistor lifts the input drain, and the pMOS cascode kept 0.091 V at ss_1v08_0c. With the 96u/1u cascode at 35k the INL fell to 0.61%, but the top source fell to 37.5 uA at tt, because VCASN also biases the cascodes of the bias cell's CSA reference and target mirrors, whose drains fell to 0.12 to 0.18 V. The 1 fC gain at tt was 12% low, since the short input's gm/gds of 8 to 11 leaves the CSA less loop gain.
+
+**nMOS, third attempt, taken.** The CSA's cascode gate gets its own 2 uA reference branch (35k and a 2.4u/0.5u diode) and the mirror cascodes keep the 55k branch, the cascode is 48u/0.5u, Rcp is 195k so that the pMOS cascode keeps its 0.1 V at ss, and the shaper's gain C1/C2 goes from 3.5 to 4.0 to make up the charge gain. On the extracted CSA at the three corners and five crossings (R2 still one resistor, see below) every row held (ENC 121.6 to 163.0 e-, INL at most 0.46%, pMOS cascode 0.112 V at ss_1v08_0c, shared node 11.8 mV at ff_1v32_70c, 2 fC 33.1 mV at tt, inversion coefficient 0.031 to 0.079).
+
+**Cascode gate filter leaks its own gate current.** With the third attempt the shaper baseline took 9.7 us after DONE to settle within 1% at ff_1v32_70c and 0.67 us at tt (5.7 us and 0 before, schematic CSA). The nMOS cascode's filter resistor, a 0.15/80 um nMOS with its gate at VDD, leaks 18 nA from its gate at ff_1v32_70c, half of it into VCN, so VCN settles 20 mV above VCASN within a few microseconds after the bypass opens. The short input feels its drain through DIBL and moved by 2 mV, which the sensor's 1 pF turns into up to 40 mV across Cf while the reset restores it. The CSA output dipped 18 mV below the input. The earlier note on these filters (CSA and bias) counted the cascode's gate current but not the filter's own. Fix: a 0.15/40 um filter with 2 pF, which quarters the offset, keeps the corner, and lowers the ENC by 4 e- at tt. The channel is ready at DONE at tt again, and 6.5 us after DONE at ff_1v32_70c (extracted CSA), as before.
+
+**A 1015 um rppd slows the simulator.** With the shaper's R2 at 522k as one 1015 um rppd, the channel bench at ss_1v08_0c on the extracted CSA took 22 minutes instead of 8. ngspice made the same number of iterations but each took five times as long, and only with wcs passives; 887 or 990 um, or two 507.5 um halves in series, ran at the usual speed. Fix: R2 is drawn as two halves.
+
+**pMOS: three attempts.** Weak inversion at 40 uA takes a W/L of about 1200 to 2000 at 0.13 um. Most of the pMOS's gate current is tunnelling through its source overlap, which grows with its width, and it flows through the pseudo-resistor of at least 1 GOhm, where every 10 pA moves VS by about 12 mV after calibration. With the DAC's replica diode scaled to each width (pseudo bench, schematic CSA, .op shared-node error 15.6 mV at ff_1v32_70c before):
+- 8u/0.13u: inversion coefficient 1.8 to 3.3, gate current 11.9 pA at ff_1v32_70c, shared-node error 21.4 mV there and 24.4 mV at ff_1v08_70c.
+- 8u/0.13u with Rcp at 260k, whose larger drain-source voltage cuts the drain-side gate current: 20.5 mV at ff_1v32_70c, and the pMOS cascode kept 0.081 V at the 10 fC peak at ss_1v08_0c.
+- 200u/0.13u in 20 fingers (0.05 to 0.09 in a device sweep): 58 pA of gate current at tt and 168 pA at ff_1v32_70c, the gate 0.31 V above VDAC, the search at code 0 at all three corners and VS 137 mV from its target at tt.
+
+Each misses the shared-node row or worsens its figure by far more than a tenth, so the pMOS stays 4u/0.13u in moderate inversion, and the row inversion_pmos stays on the pending list.
