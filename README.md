@@ -33,34 +33,38 @@ The column (`scripts/gen_column.py` types it out for any channel count):
 
 ## Results
 
-All figures below come from the sign-off run of CI on 2026-12-26, `bash .ci/run` on a clean clone of commit f9923a2 with an empty HOME, whose `make signoff` runs `signoff run signoff/moolark.toml` on all eight cores; its last line for the channel's configuration was `SIGNOFF OPEN moolark (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. It is open only on rows of the column that the pending list names (below); every row of the channel is met. Every analog bench simulates the extracted CSA (its layout with wiring capacitance) with the shaper, bias, DAC and comparator as schematics, which is what the Netlist column says. signoff's own table calls these rows "met on the schematic", because the cells around the CSA have no layout. Each value is the worst over the corners that the row names (tt_1v20_27c, ss_1v08_0c, ff_1v32_70c), the corner named is where it fell, and the range is over those corners. The datasheet quotes the sign-off run of 2026-12-25 on the same channel, whose figures are the same except where this table says otherwise.
+All figures below come from the sign-off run of CI on 2026-12-27, `bash .ci/run` on a clean clone of commit ee060fc with an empty HOME, whose `make signoff` runs `signoff run signoff/moolark.toml` on all eight cores; its last line for the channel's configuration was `SIGNOFF OPEN moolark (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. It is open only on rows that the pending list names (below): the input pMOS's inversion and the column logic's rows. Every analog bench simulates the extracted CSA (its layout with wiring capacitance) with the shaper, bias, DAC and comparator as schematics, which is what the Netlist column says. signoff's own table calls these rows "met on the schematic", because the cells around the CSA have no layout. Each value is the worst over the corners that the row names (tt_1v20_27c, ss_1v08_0c, ff_1v32_70c), the corner named is where it fell, and the range is over those corners. The datasheet quotes the same run.
 
 | Row | Limit | Value | Corner | Range | Netlist |
 |---|---|---|---|---|---|
-| enc | at most 200 e- | 189.7 e- | ff_1v32_70c | 145.4 to 189.7 | extracted CSA |
-| enc_stretch (stretch) | at most 120 e- | 189.7 e-, missed | ff_1v32_70c | 145.4 to 189.7 | extracted CSA |
-| peaking_time | 150 to 260 ns | 162.5 ns | ff_1v32_70c | 162.5 to 224.5 | extracted CSA |
-| inl | at most 1.0 % | 0.61 % | ff_1v32_70c | 0.093 to 0.61 | extracted CSA |
-| pm_amplifier (0.5, 1, 2 pF) | at least 55 deg | 99.1 deg | ss_1v08_0c, 0.5 pF | 99.1 to 159.6 | extracted CSA |
-| pm_shaper | at least 55 deg | 101.6 deg | tt_1v20_27c | 101.6 to 102.1 | extracted CSA |
-| shared_node | at most 25 mV | 12.3 mV | ff_1v32_70c | 0.96 to 12.3 | extracted CSA |
-| shared_node_mismatch (10 samples) | at most 25 mV | 6.9 mV | tt_1v20_27c, sample 6 | 2.9 to 6.9 (7.1 in the run of 2026-12-25, before the shaper's feedback switch) | extracted CSA |
-| shared_node_stretch (stretch) | at most 10 mV | 12.3 mV, missed | ff_1v32_70c | 0.96 to 12.3 | extracted CSA |
+| enc | at most 200 e- | 162.8 e- | ff_1v32_70c | 121.5 to 162.8 | extracted CSA |
+| enc_stretch (stretch) | at most 120 e- | 162.8 e-, missed | ff_1v32_70c | 121.5 to 162.8 | extracted CSA |
+| peaking_time | 150 to 260 ns | 158.9 ns | ff_1v32_70c | 158.9 to 219.4 | extracted CSA |
+| inl | at most 1.0 % | 0.39 % | ff_1v32_70c | 0.14 to 0.39 | extracted CSA |
+| pm_amplifier (0.5, 1, 2 pF) | at least 55 deg | 100.5 deg | ss_1v08_0c, 0.5 pF | 100.5 to 156.5 | extracted CSA |
+| pm_shaper | at least 55 deg | 107.2 deg | tt_1v20_27c | 107.2 to 107.8 | extracted CSA |
+| shared_node | at most 25 mV | 11.8 mV | ff_1v32_70c | 1.05 to 11.8 | extracted CSA |
+| shared_node_mismatch (10 samples) | at most 25 mV | 5.8 mV | tt_1v20_27c, sample 9 | 2.2 to 5.8 | extracted CSA |
+| shared_node_stretch (stretch) | at most 10 mV | 11.8 mV, missed | ff_1v32_70c | 1.05 to 11.8 | extracted CSA |
 | calibration_cycles | at most 12 | 10 | all | 10 | extracted CSA |
 | comparator_stopped | 0 edges | 0 | all | 0 | extracted CSA |
-| function_typical | 30 to 60 mV | 31.8 mV | tt_1v20_27c | | extracted CSA |
-| function | at least 25 mV | 30.3 mV | ff_1v32_70c | 30.3 to 31.8 | extracted CSA |
-| power | at most 120 uW | 106.9 uW | tt_1v20_27c | | extracted CSA |
-| pseudo_resistor | at least 1 GOhm | 1.21 GOhm | tt_1v20_27c | 1.21 to 1.34 | extracted CSA |
-| model_agreement | at most 3 % | 0.20 % | tt_1v20_27c | 0.06 to 0.20 (0.24 on 2026-12-25, before the CSA block run of its own) | Verilog-A model against the extracted CSA |
+| function_typical | 30 to 60 mV | 33.8 mV | tt_1v20_27c | | extracted CSA |
+| function | at least 25 mV | 32.9 mV | ff_1v32_70c | 32.9 to 33.8 | extracted CSA |
+| power | at most 120 uW | 110.2 uW | tt_1v20_27c | | extracted CSA |
+| pseudo_resistor | at least 1 GOhm | 1.22 GOhm | tt_1v20_27c | 1.22 to 1.39 | extracted CSA |
+| model_agreement | at most 3 % | 0.30 % | ff_1v32_70c | 0.13 to 0.30 | Verilog-A model against the extracted CSA |
+| inversion_nmos (the project's) | at most 0.1 | 0.074 | ss_1v08_0c | 0.032 to 0.074 | extracted CSA |
+| inversion_pmos (the project's) | at most 0.1 | 8.3, not met (pending) | ss_1v08_0c | 4.0 to 8.3 | extracted CSA |
 | logic_bench | 0 failures | 0, over 6280 calibrations | | | RTL in Verilator |
 | logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus |
 | logic_routed | 0 violations | 0 | | | stock OpenROAD flow |
-| logic_slack_slow, logic_slack_fast | slack at least 0 ns, 5% derate | 0.29 ns, 0.12 ns | | | stock OpenROAD flow |
+| logic_slack_slow, logic_slack_fast | slack at least 0 ns, 5% derate | 0.30 ns, 0.12 ns | | | stock OpenROAD flow |
 
-The four planted faults (a digit dropped from the shaper's feedback resistor, the shaper's input capacitor drawn at its feedback capacitor's size, the calibration search stopping one bit early, and the discriminator's trim MSB one unit short) are each caught by the row they name in the same run. The model prints its ENC beside the transistors': 160.3, 144.7 and 191.2 e- against 160.1, 144.8 and 186.1 e- in its CSA block runs (tt, ss, ff; `doc/model.md` gives the reason for the gap at ff).
+The inversion rows give each input device's inversion coefficient at the trimmed operating point, where weak inversion, which the specification names, is below 0.1 (design notes, Inversion of the inputs).
 
-The crossings of the specification's ranges that the sign-off corners leave out meet every row (`make crossings` of 2026-12-25). The closest are the ENC at fast MOS, 1.08 V and 70 C (193.3 e-) and the INL at fast MOS, 1.32 V and 70 C with wcs passives (0.86%). The calibration Monte Carlo (`make mismatch` of 2026-12-25, made before the bias cell's cascode reference went from 60k to 55k) kept the shared node within 9.1 mV over 50 samples at tt_1v20_27c and 16.7 mV over 20 at ff_1v08_70c, and the comparator's offset sigma is 1.49 mV over ten samples (`make cmp-offset`).
+The four planted faults (a digit dropped from the shaper's feedback resistor, the shaper's input capacitor drawn at its feedback capacitor's size, the calibration search stopping one bit early, and the discriminator's trim MSB one unit short) are each caught by the row they name in the same run. The model prints its ENC beside the transistors': 138.6, 121.6 and 163.5 e- against 137.9, 121.0 and 161.3 e- in its CSA block runs (tt, ss, ff; `doc/model.md` gives the reason for the gap at ff).
+
+The crossings of the specification's ranges that the sign-off corners leave out meet every row (`make crossings` of 2026-12-27). The closest is the shared node at fast MOS, 1.08 V and 70 C (12.2 mV against 25); the ENC is at most 161.8 e- there and the INL at most 0.46% (fast MOS, 1.32 V and 70 C with wcs passives). The calibration Monte Carlo (`make mismatch` of 2026-12-25) was made on the earlier design, before the input nMOS went to weak inversion, and has not been repeated: it kept the shared node within 9.1 mV over 50 samples at tt_1v20_27c and 16.7 mV over 20 at ff_1v08_70c. The comparator, which that change did not touch, has an offset sigma of 1.49 mV over ten samples (`make cmp-offset` of 2026-12-25).
 
 ### The column
 
@@ -70,33 +74,33 @@ The column's rows in the same run, on the four-channel CI column (channels 0, 31
 |---|---|---|---|---|
 | column_function_typical | 0 channels failed | 0 | tt_1v20_27c | |
 | column_function | 0 channels failed | 0 | all | 0 |
-| column_shared_node | at most 25 mV | 11.6 mV | ff_1v32_70c | 1.6 to 11.6 |
-| column_shared_node_mismatch (2 samples) | at most 25 mV | 5.37 mV in sample 1; sample 2 not measured, open | tt_1v20_27c | |
+| column_shared_node | at most 25 mV | 12.2 mV | ff_1v32_70c | 3.2 to 12.2 |
+| column_shared_node_mismatch (2 samples) | at most 25 mV | 6.4 mV | tt_1v20_27c, sample 1 | 5.3 to 6.4 |
 | column_calibration_cycles | at most 12 | 10 | all | 10 |
 | column_comparator_stopped | 0 edges | 0 | all | 0 |
-| column_power | at most 120 uW | 111.0 uW | tt_1v20_27c | |
-| column_standin (the project's) | at most 5 % | 1.52 % | ss_1v08_0c | 0.65 to 1.52 |
+| column_power | at most 120 uW | 114.3 uW | tt_1v20_27c | |
+| column_standin (the project's) | at most 5 % | 2.10 % | ss_1v08_0c | 0.86 to 2.10 |
 
-In mismatch sample 2 ngspice stopped the bench with "timestep too small" at 71.5 us, just after the second hits, so that row stays open in the pending list (design failures, A mismatch sample of the column stops after its hits). The thresholds at ITHR = 254 nA sit 16.05 to 16.15 mV (6310 to 6410 e-) below the baselines at tt_1v20_27c, a spread of 0.10 mV (0.17 mV in mismatch sample 1, against an ENC of 161 e-, about 0.41 mV); 14.79 to 15.34 mV at ff_1v32_70c and 17.47 to 19.29 mV at ss_1v08_0c, where the middle channels read 1.8 mV higher than channel 0. The middle channels get 1.1883, 1.0693 and 1.3072 V at their pins at tt, ss and ff. The discriminator's own rows (disc_..., the project's) and the column bias's copy spreads are met at every corner in the same run; `doc/column.md` has them. One four-channel column run takes 21 to 24 minutes alone on one core (`signoff sim signoff/moolark.toml column --samples 2 -j 4` of 2026-12-26).
+Each channel of the bench takes its hits 0.2 us after the one before it, since three discriminators releasing HIT in the same instant stopped ngspice with "timestep too small" (design failures, A mismatch sample of the column stops after its hits). The thresholds at ITHR = 254 nA sit 16.05 to 16.15 mV (5920 to 6000 e-) below the baselines at tt_1v20_27c, a spread of 0.10 mV (0.23 and 0.21 mV in the mismatch samples, against an ENC of 138.5 e-, about 0.37 mV); 14.79 to 15.33 mV at ff_1v32_70c and 17.47 to 19.29 mV at ss_1v08_0c, where the middle channels read 1.8 mV higher than channel 0. The middle channels get 1.1879, 1.0690 and 1.3068 V at their pins at tt, ss and ff. The discriminator's own rows (disc_..., the project's) and the column bias's copy spreads are met at every corner in the same run; `doc/column.md` has them. In this CI run the column bench's runs took about an hour each, five at a time beside other runs on the eight cores (3618 to 3968 s).
 
-`signoff/pending`, which CI prints, lists with its reason every row not met and every part not yet built: the column's mismatch row above, the column logic's bench, reset test and flow, the drawn discriminator, the full column at ss and ff, and the drawn CSA's loop row, which the tool counts on the schematic only. `doc/` holds the datasheet, the design notes, the model and logic notes, the design review table with the run that covers each finding, the design failures met on the way, and the records of the crossings and the calibration Monte Carlo with their commands.
+`signoff/pending`, which CI prints, lists with its reason every row not met and every part not yet built: the input pMOS's weak inversion, the column logic's bench, reset test and flow, the drawn discriminator, the full column at ss and ff, and the drawn CSA's loop row, which the tool counts on the schematic only. `doc/` holds the datasheet, the design notes, the model and logic notes, the design review table with the run that covers each finding, the design failures met on the way, and the records of the crossings and the calibration Monte Carlo with their commands.
 
 ## The drawn CSA
 
 ![moolark_csa layout](doc/moolark_csa_layout.png)
 
-`xschem/moolark_csa.tcl` draws the CSA with the kit's own device generators in Magic, 23,248 um². The mirror reference and its ten units sit in a common-centroid row with dummies, each beside its degeneration resistor. The pseudo-resistor sits beside its replica and the reset beside its gate hold. The pMOS input and cascode have their own n-well tied to VS, the reset its own n-well tied to the CSA output, and the input is guarded. `make layout` writes the GDS and `make layout-plot` redraws the picture above (`scripts/render_layout.py`). The drawn cell has its own configuration, `signoff/moolark_csa.toml`, which judges DRC, LVS and the extracted netlist, with the amplifier's loop bench on it:
+`xschem/moolark_csa.tcl` draws the CSA with the kit's own device generators in Magic, 29,150 um² (184.6 by 158.0 um). The mirror reference and its ten units sit in a common-centroid row with dummies, each beside its degeneration resistor. The pseudo-resistor sits beside its replica and the reset beside its gate hold. The pMOS input and cascode have their own n-well tied to VS, the reset its own n-well tied to the CSA output, and the input is guarded. `make layout` writes the GDS and `make layout-plot` redraws the picture above (`scripts/render_layout.py`). The drawn cell has its own configuration, `signoff/moolark_csa.toml`, which judges DRC, LVS and the extracted netlist, with the amplifier's loop bench on it:
 
 | Check or row | Result |
 |---|---|
 | DRC (kit deck), LVS, extraction | pass |
-| pm_amplifier, at least 55 deg (0.5, 1 and 2 pF) | worst 99.1 deg at ss_1v08_0c with 0.5 pF, range 99.1 to 151.8 |
-| loop gain at 1 MHz | 1.94 dB at ff_1v32_70c with 2 pF, 15.4 dB at ss_1v08_0c with 0.5 pF |
+| pm_amplifier, at least 55 deg (0.5, 1 and 2 pF) | worst 100.5 deg at ss_1v08_0c with 0.5 pF, range 100.5 to 159.6 |
+| loop gain at 1 MHz | 2.10 dB at ff_1v32_70c with 2 pF, 12.9 dB at ss_1v08_0c with 0.5 pF |
 | planted layout fault (the pMOS input's gate on the cascode's gate track) | caught by LVS |
 
-These come from `signoff run signoff/moolark_csa.toml -j 6` of 2026-12-25, made right after the channel's sign-off run on the same netlists, whose last line was `SIGNOFF OPEN moolark_csa (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals`. The row is open only because the loop bench also holds the bias and the DAC, which are not drawn, so signoff counts it as met on the schematic; the pending list gives it a row that starts with `tool:`.
+These come from `signoff run signoff/moolark_csa.toml` in the CI run of 2026-12-27 (commit ee060fc), made right after the channel's sign-off run on the same netlists, whose last line was `SIGNOFF OPEN moolark_csa (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals`, with the drawn area printed as 29,150 um². The row is open only because the loop bench also holds the bias and the DAC, which are not drawn, so signoff counts it as met on the schematic; the pending list gives it a row that starts with `tool:`.
 
-`make rules` measures two of the kit's rules on the drawn GDS as the specification states them, with the project's own script (`moolark/rules.py`): the distance from every part of an N+ area outside a well to a substrate tie (LU.b, at most 20 um), and the space beside wide Metal1 to Metal5 and TopMetal2 lines. In `make rules` of 2026-12-25 the worst distance to a substrate tie is 11.79 um with no violation, and beside every wide line on Metal1 to Metal5 and TopMetal2 the space over a run that the rules cover is at least twice its limit (the script prints `none` for such a rule), so no space rule has a violation.
+`make rules` measures two of the kit's rules on the drawn GDS as the specification states them, with the project's own script (`moolark/rules.py`): the distance from every part of an N+ area outside a well to a substrate tie (LU.b, at most 20 um), and the space beside wide Metal1 to Metal5 and TopMetal2 lines. In `make rules` of the CI run of 2026-12-27 (commit ee060fc) the worst distance to a substrate tie is 11.79 um with no violation. Beside wide Metal4 the closest space over a run that the rules cover is 0.300 um, against a limit of 0.24 um (M4.e), and beside every other wide line on Metal1 to Metal5 and TopMetal2 it is at least twice its limit (the script prints `none` for such a rule), so no space rule has a violation.
 
 ## Getting started
 
@@ -109,7 +113,7 @@ make all && signoff sim signoff/moolark.toml channel --corner tt_1v20_27c --samp
 make test
 ```
 
-One channel run takes about 4 minutes at tt_1v20_27c (228 s in the sign-off run of 2026-12-25, eight runs at a time on eight cores).
+One channel run took 809 s at tt_1v20_27c in the CI run of 2026-12-27, where more runs than cores shared the machine (228 s on the earlier design in the sign-off run of 2026-12-25, eight runs at a time on eight cores).
 
 | Target | What it does |
 |---|---|
@@ -132,7 +136,7 @@ One channel run takes about 4 minutes at tt_1v20_27c (228 s in the sign-off run 
 | `make column-benches` | types out the column benches again |
 | `make column-retake` | takes the quarters' figures again from the waveforms that `make column-full` wrote, with the ctl of the checkout |
 
-The sign-off itself is `make signoff`, which runs `signoff run signoff/moolark.toml` and `signoff run signoff/moolark_csa.toml`. `signoff` is a tool this project needs and does not contain; only a last line of `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) installs what it uses, builds, runs the tests and the rule script, prints the pending list and runs the whole sign-off. On 2026-12-26 `bash .ci/run` passed on a clean clone of commit f9923a2 with an empty HOME in 4237 s (70.6 minutes) on eight cores, with the last lines quoted under Results; `make column-full` ran on four of those cores for most of that time, and the sign-off's spec check took 3686 s, most of it the column bench (five runs of 21 to 24 minutes each when alone). That is over the 30 minutes that the column's issue asks, and the pending list says so (ci_time). On commit 89b5b67, with the machine to itself, it passed in 3918 s (65.3 minutes) with the same last lines and figures. On 2026-12-25, before the column, it took 901 s.
+The sign-off itself is `make signoff`, which runs `signoff run signoff/moolark.toml` and `signoff run signoff/moolark_csa.toml`. `signoff` is a tool this project needs and does not contain; only a last line of `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) installs what it uses, builds, runs the tests and the rule script, prints the pending list and runs the whole sign-off. On 2026-12-27 `bash .ci/run` passed on a clean clone of commit ee060fc with an empty HOME in 6918 s (115 minutes) on eight cores, with the last lines quoted under Results. The machine ran `make crossings`, the model records and the datasheet's studies and plots beside it for all of that time, with more runs than cores, and the sign-off's spec check took 6008 s, most of it the column bench (five runs of 3618 to 3968 s, side by side). That is close to CI's limit of 120 minutes and far over the 30 minutes that the column's issue asks, and the pending list says so (ci_time). Before the input nMOS went to weak inversion, on commit 89b5b67 with the machine to itself, it passed in 3918 s (65.3 minutes), with the column bench's runs at 21 to 24 minutes each when alone. On 2026-12-25, before the column, it took 901 s.
 
 ## Layout of the repository
 

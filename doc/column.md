@@ -66,7 +66,7 @@ Note that the channel was signed off with 2 uA plus the current of a 10 MOhm sou
 
 ## Floor plan and rails
 
-The channels sit on a 250 um pitch, an estimate from the drawn CSA (23,248 um²) and the other leaves. The column bias, the logic and the drivers of the broadcast lines sit at the end before channel 0. VDD and VSS each run on TopMetal2, 30 um wide, fed from both ends. At the kit's high-resistance corner of 15 mOhm/sq that is 0.125 Ohm a pitch, and with 100 uA a channel the middle channels lose 12.8 mV in all (VDD drop plus VSS rise), within the 20 mV budget. Signal lines are Metal3 at 50 fF a pitch, the broadcast trunks with 51.5 Ohm a pitch.
+The channels sit on a 250 um pitch, an estimate from the drawn CSA as it was then (23,248 um²) and the other leaves; the drawn CSA is now 29,150 um² (184.6 by 158.0 um), and the pitch has not been checked against it again. The column bias, the logic and the drivers of the broadcast lines sit at the end before channel 0. VDD and VSS each run on TopMetal2, 30 um wide, fed from both ends. At the kit's high-resistance corner of 15 mOhm/sq that is 0.125 Ohm a pitch, and with 100 uA a channel the middle channels lose 12.8 mV in all (VDD drop plus VSS rise), within the 20 mV budget. Signal lines are Metal3 at 50 fF a pitch, the broadcast trunks with 51.5 Ohm a pitch.
 
 The column runs in two forms. The CI column holds channels 0, 31, 32 and 63 with the rails' resistance of every pitch and, at each of the other 60 pitches, a DC current source that draws one channel's supply current at the corner, so the middle channels see the full drop; the column bias's copies for those pitches still flow, into the VSS rail at their pitch. The 64-channel column runs as four quarters of 16 simulated channels in the same frame, because ngspice reads an XSPICE instance into a table that holds at most 17 channels of logic (see the logic notes), and two d_cosim instances in one run crash.
 
@@ -89,23 +89,23 @@ The four-channel bench runs at the sign-off's relative tolerance of 1e-4 with on
 
 ### Four-channel column (CI)
 
-From the sign-off run of CI on 2026-12-26 (`bash .ci/run` on a clean clone of commit f9923a2, `signoff run signoff/moolark.toml`; extracted CSA, the other cells as schematics). The last line for the channel's configuration was `SIGNOFF OPEN moolark (not signed off): 2 passed; open: spec; ...`, open on column_shared_node_mismatch and the column logic's rows, which the pending list names.
+From the sign-off run of CI on 2026-12-27 (`bash .ci/run` on a clean clone of commit ee060fc, `signoff run signoff/moolark.toml`; extracted CSA, the other cells as schematics), whose column runs gave the same figures as `signoff sim signoff/moolark.toml column --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 2 -j 5` of the same day on the same netlists. CI_COLUMN_LAST_LINE
 
-| Figure | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c | tt, mismatch sample 1 |
-|---|---|---|---|---|
-| channels_failed | 0 | 0 | 0 | 0 |
-| vs_err_mv (worst channel) | 5.35 | 1.61 | 11.58 | 5.37 |
-| cal_cycles | 10 | 10 | 10 | 10 |
-| cmp_edges_after_done | 0 | 0 | 0 | 0 |
-| power_per_channel_uw | 111.04 | 90.56 | 133.67 | 110.99 |
-| column bias power | 239 uW | 213 uW | 266 uW | 240 uW |
-| thresholds, channels 0, 31, 32, 63 | 16.15, 16.14, 16.15, 16.05 mV | 17.47, 19.29, 19.28, 18.37 mV | 14.79, 14.81, 14.82, 15.34 mV | 16.34, 16.22, 16.37, 16.19 mV |
-| the same in e- (each channel's own 2 fC peak) | 6410, 6309, 6383, 6347 | 7156, 7755, 7862, 7493 | 6140, 6077, 6080, 6338 | 6470, 6374, 6508, 6377 |
-| threshold_spread_mv | 0.10 | 1.82 | 0.55 | 0.17 |
-| supply at the pins of channels 0 and 31 | 1.1996, 1.1883 V | 1.0797, 1.0693 V | 1.3196, 1.3072 V | 1.1996, 1.1883 V |
-| standin_error_pct | 0.65 | 1.52 | 0.90 | 0.72 |
+| Figure | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c | tt, mismatch sample 1 | tt, mismatch sample 2 |
+|---|---|---|---|---|---|
+| channels_failed | 0 | 0 | 0 | 0 | 0 |
+| vs_err_mv (worst channel) | 5.15 | 3.17 | 12.25 | 6.39 | 5.27 |
+| cal_cycles | 10 | 10 | 10 | 10 | 10 |
+| cmp_edges_after_done | 0 | 0 | 0 | 0 | 0 |
+| power_per_channel_uw | 114.34 | 93.23 | 137.66 | 116.17 | 115.60 |
+| column bias power | 239 uW | 213 uW | 266 uW | 240 uW | 240 uW |
+| thresholds, channels 0, 31, 32, 63 | 16.15, 16.14, 16.15, 16.05 mV | 17.47, 19.29, 19.27, 18.36 mV | 14.79, 14.81, 14.82, 15.33 mV | 16.27, 16.30, 16.27, 16.08 mV | 16.34, 16.32, 16.45, 16.24 mV |
+| the same in e- (each channel's own 2 fC peak) | 6000, 5916, 5991, 5966 | 6504, 7058, 7177, 6835 | 5631, 5611, 5621, 5832 | 6021, 6010, 6039, 5942 | 6074, 6021, 6114, 6016 |
+| threshold_spread_mv | 0.10 | 1.81 | 0.55 | 0.23 | 0.21 |
+| supply at the pins of channels 0 and 31 | 1.1996, 1.1879 V | 1.0797, 1.0690 V | 1.3196, 1.3068 V | 1.1996, 1.1879 V | 1.1996, 1.1879 V |
+| standin_error_pct | 0.90 | 2.10 | 0.86 | 0.73 | 0.22 |
 
-Mismatch sample 2 at tt_1v20_27c gave no figures: ngspice stopped it with "timestep too small" at 71.5 us, just after the second hits (see Benches, and the design failures). The thresholds above were read with the ctl of that commit, at the end of the run; the drift from 15 us after DONE to the end is under 0.03 mV in every run. At tt_1v20_27c the spread, 0.10 mV (39 e-) and 0.17 mV in the mismatch sample, is under the ENC of 161 e- (0.41 mV), as the plan asks for thresholds up to 2 fC. At ss_1v08_0c the middle channels' thresholds sit 1.8 mV (about 700 e-) above channel 0's and channel 63's 0.9 mV above it, with the same code search and no mismatch; the plan states its spread budget at tt only, and the cause is not yet found. The noise share of each trim decision is an estimate from .noise on the disc bench, 0.32 mV rms at tt_1v20_27c (0.64 of a trim step), and is not in these noiseless figures.
+The thresholds were read at the end of the run; the drift from 15 us after DONE to the end is under 0.06 mV in every run. At tt_1v20_27c the spread, 0.10 mV (about 37 e-) and 0.23 and 0.21 mV in the mismatch samples, is under the ENC of 138.5 e- (0.37 mV) in the same run, as the plan asks for thresholds up to 2 fC. At ss_1v08_0c the middle channels' thresholds sit 1.8 mV (about 670 e-) above channel 0's and channel 63's 0.9 mV above it, with the same code search and no mismatch; the plan states its spread budget at tt only, and the cause is not yet found. The noise share of each trim decision is an estimate from .noise on the disc bench, 0.32 mV rms at tt_1v20_27c (0.64 of a trim step), and is not in these noiseless figures. The power per channel at tt_1v20_27c, 114.3 uW, is within the specification's 120 uW; with the input nMOS in weak inversion each channel's supply current rose by about 3 uA (stand-ins of 93 uA at tt against 90 before).
 
 ### 64-channel column (`make column-full`)
 

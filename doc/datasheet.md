@@ -1,8 +1,8 @@
 # Moolark channel datasheet
 
-Moolark is one readout channel for a hybrid-pixel X-ray chip on IHP SG13G2: a charge-sensitive amplifier (CSA) with a 50 fF feedback capacitor, followed by a CR-RC shaper that peaks about 200 ns after a hit. It runs from one 1.2 V supply on sg13_lv devices and is built for a 1 pF sensor that collects electrons, with 100 pA of leakage. At enable the channel trims its own amplifier. A 6-bit successive-approximation search sets the DC level of the CSA's pMOS input so that the shared source node VS of the two inputs sits at its target, and the channel then raises DONE and accepts charge. OUT is a negative-going pulse of about 16 mV/fC from a baseline near 0.55 V.
+Moolark is one readout channel for a hybrid-pixel X-ray chip on IHP SG13G2: a charge-sensitive amplifier (CSA) with a 50 fF feedback capacitor, followed by a CR-RC shaper that peaks about 200 ns after a hit. It runs from one 1.2 V supply on sg13_lv devices and is built for a 1 pF sensor that collects electrons, with 100 pA of leakage. At enable the channel trims its own amplifier. A 6-bit successive-approximation search sets the DC level of the CSA's pMOS input so that the shared source node VS of the two inputs sits at its target, and the channel then raises DONE and accepts charge. OUT is a negative-going pulse of about 17 mV/fC from a baseline near 0.55 V.
 
-The CSA core is drawn (23,248 um²) and every figure below that comes from a simulation of the channel uses its extracted layout. The shaper, bias, trim DAC and comparator are schematics, and the calibration logic (rtl/moolark_cal.sv) runs inside ngspice through d_cosim and Verilator. Each figure names its run, and the runs are listed with their commands at the end of this page.
+The CSA core is drawn (29,150 um², 184.6 by 158.0 um) and every figure below that comes from a simulation of the channel uses its extracted layout. The shaper, bias, trim DAC and comparator are schematics, and the calibration logic (rtl/moolark_cal.sv) runs inside ngspice through d_cosim and Verilator. Each figure names its run, and the runs are listed with their commands at the end of this page.
 
 ![moolark_csa layout](moolark_csa_layout.png)
 
@@ -62,11 +62,11 @@ When the switches open, VREF has settled (its filter is bypassed while `cal` is 
 
 | Corner | Ready after DONE | Baseline error at DONE + 1 us, % of the 2 fC peak | At DONE + 5 us, % |
 |---|---|---|---|
-| tt_1v20_27c | 0 (ready at DONE) | 0.20 | -0.13 |
-| ss_1v08_0c | 0.38 us | -0.54 | -0.11 |
-| ff_1v32_70c | 6.54 us | 2.52 | -1.21 |
+| tt_1v20_27c | 0 (ready at DONE) | 0.19 | -0.14 |
+| ss_1v08_0c | 1.15 us | -1.34 | 0.12 |
+| ff_1v32_70c | 6.29 us | 2.43 | -1.17 |
 
-These come from the channel bench of the sign-off run SO. At ff_1v32_70c the baseline overshoots and then crosses back through its settled level, so OUT is within 1% of its settled level only 6.5 us after DONE. What remains there is the reset's own settling after the switches open, which the design notes describe under After DONE.
+These come from the channel bench of the sign-off run SO. At ff_1v32_70c the baseline overshoots and then crosses back through its settled level, so OUT is within 1% of its settled level only 6.3 us after DONE. What remains there is the reset's own settling after the switches open, which the design notes describe under After DONE. At ss_1v08_0c the baseline starts 1.3% low and is within 1% 1.15 us after DONE.
 
 What a hit reads early is a different figure from the baseline's error, because the CSA is still settling under the hit too. Run E moves the channel bench's 2 fC hit to 0.2, 1 and 5 us after DONE and reads each hit's peak against the settled baseline at the end of the run, as a fixed threshold would. The table gives its error against the same hit at 30 us, read the same way.
 
@@ -84,29 +84,31 @@ The table holds the specification's rows, all from the sign-off run SO. Minimum 
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Run |
 |---|---|---|---|---|---|---|---|
-| ENC | 1 pF, 100 pA, .noise | 145.4 | 161.0 | 189.7 | e- rms | at most 200 (stretch 120, not met) | SO, noise |
-| peaking time | 2 fC | 162.5 | 191.0 | 224.5 | ns | 150 to 260 | SO, pulse |
-| 2 fC peak at OUT | pulse bench, trim by .op search | 30.2 | 31.7 | 31.7 | mV | | SO, pulse |
-| INL | 0.5 to 10 fC, of full scale | 0.09 | 0.18 | 0.61 | % | at most 1.0 | SO, linearity |
-| amplifier phase margin | 0.5, 1 and 2 pF | 99.1 | 112.4 | 159.6 | deg | at least 55 | SO, stability |
-| shaper phase margin | | 101.6 | 101.6 | 102.1 | deg | at least 55 | SO, stability |
-| shared node to target | after calibration, settled | 0.96 | 3.9 | 12.3 | mV | at most 25 (stretch 10, missed at ff_1v32_70c) | SO, channel |
-| shared node to target, mismatch | 10 samples at tt_1v20_27c | 3.9 | | 7.1 | mV | at most 25 | SO, channel |
+| ENC | 1 pF, 100 pA, .noise | 121.5 | 138.5 | 162.8 | e- rms | at most 200 (stretch 120, not met) | SO, noise |
+| peaking time | 2 fC | 158.9 | 186.6 | 219.4 | ns | 150 to 260 | SO, pulse |
+| 2 fC peak at OUT | pulse bench, trim by .op search | 32.8 | 33.7 | 33.7 | mV | | SO, pulse |
+| INL | 0.5 to 10 fC, of full scale | 0.14 | 0.22 | 0.39 | % | at most 1.0 | SO, linearity |
+| amplifier phase margin | 0.5, 1 and 2 pF | 100.5 | 115.5 | 156.5 | deg | at least 55 | SO, stability |
+| shaper phase margin | | 107.2 | 107.2 | 107.8 | deg | at least 55 | SO, stability |
+| shared node to target | after calibration, settled | 1.05 | 3.7 | 11.8 | mV | at most 25 (stretch 10, missed at ff_1v32_70c) | SO, channel |
+| shared node to target, mismatch | 10 samples at tt_1v20_27c | 2.2 | | 5.8 | mV | at most 25 | SO, channel |
 | calibration time | EN to DONE | 10 | 10 | 10 | cycles | at most 12 | SO, channel |
 | comparator clock edges after DONE | | 0 | 0 | 0 | | 0 | SO, channel |
-| 2 fC peak after calibration | channel with its logic | 30.3 | 31.8 | 31.8 | mV | at least 25, and 30 to 60 at tt_1v20_27c | SO, channel |
-| supply power | after calibration | 87.1 | 106.9 | 128.4 | uW | at most 120 at tt_1v20_27c | SO, channel |
-| pseudo-resistor | | 1.21 | 1.21 | 1.34 | GOhm | at least 1 | SO, pseudo |
-| model agreement | 2 fC peak, model against transistors | 0.06 | 0.24 | 0.24 | % | at most 3 | SO, model |
-| ENC of the model | the fitted Verilog-A model, same band as the noise bench | 146.2 | 161.9 | 192.8 | e- rms | | SO, model (model figure) |
+| 2 fC peak after calibration | channel with its logic | 32.9 | 33.8 | 33.8 | mV | at least 25, and 30 to 60 at tt_1v20_27c | SO, channel |
+| supply power | after calibration | 89.8 | 110.2 | 132.6 | uW | at most 120 at tt_1v20_27c | SO, channel |
+| pseudo-resistor | | 1.22 | 1.22 | 1.39 | GOhm | at least 1 | SO, pseudo |
+| input nMOS inversion coefficient | at the trimmed operating point | 0.032 | 0.049 | 0.074 | | weak inversion, below 0.1 | SO, inversion |
+| input pMOS inversion coefficient | at the trimmed operating point | 4.0 | 5.9 | 8.3 | | weak inversion, below 0.1 (not met) | SO, inversion |
+| model agreement | 2 fC peak, model against transistors | 0.13 | 0.19 | 0.30 | % | at most 3 | SO, model |
+| ENC of the model | the fitted Verilog-A model, same band as the noise bench | 121.6 | 138.6 | 163.5 | e- rms | | SO, model (model figure) |
 | logic bench failures | 6280 calibrations around a model of the trim loop | | 0 | | | 0 | SO, logic (RTL) |
 | outputs unknown after reset | Icarus, every input defined | | 0 | | | 0 | SO, logic (RTL) |
 | routing violations | stock OpenROAD flow | | 0 | | | 0 | SO, flow |
-| worst slack, slow / fast corner | 5% derate, 1 MHz clock | | 0.29 / 0.12 | | ns | at least 0 | SO, flow |
+| worst slack, slow / fast corner | 5% derate, 1 MHz clock | | 0.30 / 0.12 | | ns | at least 0 | SO, flow |
 
-Every row of the specification is met. The stretch goals are not: the ENC is above 120 e- at every corner, and the shared node is 12.3 mV from its target at ff_1v32_70c against the stretch goal of 10 mV. The logic's slack is a hold slack on the EN synchroniser at both corners. Its worst setup slack is 299 ns of the 1 us period. The power is limited at typical only. At ff_1v32_70c it is 128.4 uW, with the supply 10% higher and the supply current 9% higher than at typical.
+Every row of the specification's table is met. The stretch goals are not: the ENC is above 120 e- at every corner, and the shared node is 11.8 mV from its target at ff_1v32_70c against the stretch goal of 10 mV. The specification's amplifier runs both inputs in weak inversion. The input nMOS does, while the input pMOS runs in moderate inversion, because a pMOS wide enough for weak inversion leaks so much gate current through the pseudo-resistor that the shared node ends far from its target (design notes, Inversion of the inputs). The logic's slack is a hold slack on the EN synchroniser at both corners. Its worst setup slack is 299 ns of the 1 us period. The power is limited at typical only. At ff_1v32_70c it is 132.6 uW, with the supply 10% higher and the supply current 9% higher than at typical.
 
-The 1 fC gain of the noise bench is 15.7 mV/fC at tt_1v20_27c, 15.3 at ss_1v08_0c and 14.8 at ff_1v32_70c. The best-fit slope over 0.5 to 10 fC (linearity bench) is 16.1, 15.5 and 16.2 mV/fC, because the peak rises slightly faster than the charge. The baseline of OUT sits at 0.548 V at tt_1v20_27c, 0.495 V at ss_1v08_0c and 0.602 V at ff_1v32_70c.
+The 1 fC gain of the noise bench is 16.7 mV/fC at tt_1v20_27c, 16.7 at ss_1v08_0c and 16.2 at ff_1v32_70c. The best-fit slope over 0.5 to 10 fC (linearity bench) is 17.2, 17.0 and 17.1 mV/fC, because the peak rises slightly faster than the charge. The baseline of OUT sits at 0.549 V at tt_1v20_27c, 0.495 V at ss_1v08_0c and 0.602 V at ff_1v32_70c (model bench of the run SO, its fitted baseline).
 
 ## Figures for a photon-counting pixel
 

@@ -24,7 +24,7 @@ signoff sim crossings/moolark_crossings.toml channel --corner ff_1v08_70c --samp
 python3 -m moolark.summary samples --row shared_node_mismatch=high --row trim_range_mismatch=high --row calibration_cycles_mismatch=high build/mismatch/tt_1v20_27c/spec/values.csv build/mismatch/ff_1v08_70c/spec/values.csv
 ```
 
-Results of `make mismatch SIGNOFF_JOBS=4` of 2026-12-25, on the extracted CSA with the other cells as schematics, 4782 s in all (the machine ran `make crossings` beside it). This run was made with the bias cell's cascode reference at 60k, before it went to 55k, and it was not repeated, because 70 channel runs take longer than the time that was left. The ten mismatch samples of the sign-off run were made on the final bias and are quoted in the README:
+Results of `make mismatch SIGNOFF_JOBS=4` of 2026-12-25, on the extracted CSA with the other cells as schematics, 4782 s in all (the machine ran `make crossings` beside it). This run was made on an earlier design, with the 20u/1u input nMOS and the bias cell's cascode reference at 60k, before the reference went to 55k and before the input nMOS went to weak inversion with a cascode reference of its own. It has not been repeated on the present design, because 70 channel runs take longer than the time that was left. The ten mismatch samples of the sign-off run were made on the present design and are quoted in the README:
 
 | Row | Corner | Samples | Mean | Sigma | Lowest (sample) | Highest (sample) | Spread | Nominal |
 |---|---|---|---|---|---|---|---|---|
@@ -59,4 +59,4 @@ Both sigma rows are met (at most 2 mV, the comparator's share of the shared-node
 
 ## Not run
 
-No mismatch run was made at ss_1v08_0c or at the other crossings, and the block benches other than the channel and the comparator were not run with mismatch.
+No mismatch run was made at ss_1v08_0c or at the other crossings, and the block benches other than the channel and the comparator were not run with mismatch. `make mismatch` has not been run on the present design (see Channel).

@@ -40,36 +40,36 @@ The CSA and shaper transfers are fitted by least squares on the complex log rati
 
 The bench prints the model's 2 fC peak, peaking time and ENC beside the transistors', the fitted parameters (every `fit_` figure) and the relative rms error of each fit. `peak_err_pct` is the row model_agreement (at most 3%). The transistors' ENC here is taken like the noise bench's, but with the 2 fC pulse for the gain. The bench exits non-zero when a deck fails or a fit cannot be made.
 
-Results of `make model-run` on 2026-12-25, which ran `signoff sim signoff/moolark.toml model --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 2 --out build/sim_model` (extracted CSA, other cells as schematics, the shaper with its feedback switch, about 70 s a corner on one core):
+Results of `make model-run` on 2026-12-27, which ran `signoff sim signoff/moolark.toml model --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 2 --out build/sim_model` on commit ee060fc (extracted CSA with the 200u/0.13u input nMOS, other cells as schematics, shaper gain C1/C2 of 4.0):
 
 | Figure | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|
-| peak at 2 fC, model / transistors (mV) | 31.59 / 31.65 | 30.62 / 30.65 | 30.21 / 30.23 |
-| peak_err_pct | 0.20 | 0.11 | 0.06 |
-| peaking time, model / transistors (ns) | 192.4 / 191.1 | 226.0 / 224.6 | 162.9 / 162.6 |
-| ENC, model / transistors (e-) | 160.3 / 160.1 | 144.7 / 144.8 | 191.2 / 186.1 |
-| trim code | 30 | 45 | 19 |
-| cf_eff (fF), from the CSA block at 2 fC | 61.0 | 64.9 | 61.5 |
-| CSA gain at 2 fC over its small-signal gain | -0.15% | -0.22% | +3.13% |
-| tau_rise (ns) | 3.35 | 3.43 | 3.32 |
-| tau_pole / tau_zero (ns) | 227 / 181 | 251 / 206 | 203 / 159 |
-| tau_reset (us) | 4.17 | 5.61 | 3.06 |
-| i_reset (nA) | 0.260 | 0.188 | 0.413 |
-| shaper gain, tau (ns), q | 2.85, 154, 0.551 | 2.88, 184, 0.549 | 2.79, 128, 0.556 |
-| OTA pair tau (ns), q | 6.66, 0.476 | 7.32, 0.465 | 6.37, 0.491 |
-| series white (nV/rtHz), flicker at 1 kHz (nV/rtHz) | 8.12, 165 | 7.83, 143 | 8.70, 223 |
-| parallel white (fA/rtHz) | 24.8 | 21.0 | 31.0 |
-| OTA white, flicker at 1 kHz (nV/rtHz) | 18.6, 316 | 17.9, 307 | 20.0, 332 |
-| shaper series (nV/rtHz), parallel (fA/rtHz) | 50.2, 207 | 50.3, 171 | 51.0, 260 |
-| fit error: CSA, shaper, CSA noise, shaper noise (% rms) | 0.32, 0.19, 2.4, 9.4 | 0.21, 0.19, 2.5, 9.9 | 0.47, 0.20, 2.1, 9.3 |
+| peak at 2 fC, model / transistors (mV) | 33.59 / 33.65 | 33.44 / 33.49 | 32.70 / 32.80 |
+| peak_err_pct | 0.19 | 0.13 | 0.30 |
+| peaking time, model / transistors (ns) | 186.8 / 186.6 | 219.8 / 219.4 | 159.1 / 158.9 |
+| ENC, model / transistors (e-) | 138.6 / 137.9 | 121.6 / 121.0 | 163.5 / 161.3 |
+| trim code | 33 | 49 | 22 |
+| cf_eff (fF), from the CSA block at 2 fC | 69.1 | 71.4 | 68.5 |
+| CSA gain at 2 fC over its small-signal gain | -0.19% | -0.12% | +0.64% |
+| tau_rise (ns) | 3.31 | 3.24 | 3.41 |
+| tau_pole / tau_zero (ns) | 274 / 239 | 279 / 249 | 243 / 206 |
+| tau_reset (us) | 4.53 | 5.73 | 3.27 |
+| i_reset (nA) | 0.244 | 0.191 | 0.365 |
+| shaper gain, tau (ns), q | 3.26, 154, 0.560 | 3.29, 185, 0.558 | 3.19, 129, 0.567 |
+| OTA pair tau (ns), q | 6.25, 0.435 | 6.86, 0.426 | 5.99, 0.447 |
+| series white (nV/rtHz), flicker at 1 kHz (nV/rtHz) | 5.99, 114 | 5.45, 93.9 | 6.53, 156 |
+| parallel white (fA/rtHz) | 27.7 | 22.8 | 34.5 |
+| OTA white, flicker at 1 kHz (nV/rtHz) | 19.2, 313 | 18.4, 304 | 20.6, 329 |
+| shaper series (nV/rtHz), parallel (fA/rtHz) | 49.5, 193 | 49.6, 159 | 50.2, 242 |
+| fit error: CSA, shaper, CSA noise, shaper noise (% rms) | 0.70, 0.16, 2.2, 7.2 | 0.49, 0.17, 1.7, 7.6 | 0.81, 0.17, 2.2, 7.2 |
 
-With the CSA's parameters from its own block run the peak still agrees within 0.2% at every corner, because the block's CSA sees the same shaper load as the channel's. The model's ENC is within 0.2% of the transistors' at tt_1v20_27c and ss_1v08_0c and 2.8% above it at ff_1v32_70c (enc_err_pct, which is printed but is no row). At that corner the CSA's gain at 2 fC is 3.1% above its small-signal gain, against -0.2% at the other two, and that accounts for most of the gap. The transistors' ENC divides their small-signal output noise by the larger 2 fC peak, while the model's noise terms are referred to its input and follow its own gain when cf_eff is moved.
+With the CSA's parameters from its own block run the peak agrees within 0.3% at every corner, because the block's CSA sees the same shaper load as the channel's. The model's ENC is 0.5% above the transistors' at tt_1v20_27c and ss_1v08_0c and 1.4% above it at ff_1v32_70c (enc_err_pct, which is printed but is no row). At that corner the CSA's gain at 2 fC is 0.6% above its small-signal gain, against -0.2% and -0.1% at the other two, which accounts for about half of the gap. The transistors' ENC divides their small-signal output noise by the larger 2 fC peak, while the model's noise terms are referred to its input and follow its own gain when cf_eff is moved.
 
-The CSA's parallel term (25 fA/rtHz at typical) is well above the shot noise of the 100 pA leakage (5.7 fA/rtHz), and it has not been split by device here. The shaper's parallel term is close to the 4kT/R noise of its 456 kOhm R2 (190 fA/rtHz at 27 C).
+The CSA's parallel term (28 fA/rtHz at typical) is well above the shot noise of the 100 pA leakage (5.7 fA/rtHz), and it has not been split by device here. The shaper's parallel term is close to the 4kT/R noise of its 522 kOhm R2 (178 fA/rtHz at 27 C).
 
 ## Records on the model
 
-These run outside CI as make targets, on the parameters that `make model-run` fitted in `build/sim_model` (the target runs the bench first when a corner's parameters are missing). Each writes its figures to `build/model/records/KIND.txt` and prints them. The figures below come from `make model-linearity model-spectrum model-pileup` of 2026-12-25, with the parameters in the table above (4 s for the linearity and the spectrum, and about 5 minutes for the pile-up over five seeds, one ngspice thread at a time).
+These run outside CI as make targets, on the parameters that `make model-run` fitted in `build/sim_model` (the target runs the bench first when a corner's parameters are missing). Each writes its figures to `build/model/records/KIND.txt` and prints them. The figures below come from `make model-run model-linearity model-spectrum model-pileup` of 2026-12-27, with the parameters in the table above (976 s in all with the model bench, one or two ngspice threads at a time, beside CI and `make crossings`).
 
 ### Linearity
 
@@ -77,19 +77,19 @@ These run outside CI as make targets, on the parameters that `make model-run` fi
 
 | Corner | INL 0.5 to 10 fC | INL 0.1 to 10 fC | peak at 10 fC | gain over 0.5 to 10 fC |
 |---|---|---|---|---|
-| tt_1v20_27c | 0.17% | 0.24% | 160.1 mV | 15.63 to 16.01 mV/fC |
-| ss_1v08_0c | 0.14% | 0.20% | 154.9 mV | 15.16 to 15.49 mV/fC |
-| ff_1v32_70c | 0.23% | 0.30% | 153.7 mV | 14.96 to 15.37 mV/fC |
+| tt_1v20_27c | 0.15% | 0.21% | 169.9 mV | 16.63 to 16.99 mV/fC |
+| ss_1v08_0c | 0.13% | 0.19% | 169.1 mV | 16.57 to 16.91 mV/fC |
+| ff_1v32_70c | 0.19% | 0.26% | 166.0 mV | 16.19 to 16.60 mV/fC |
 
-The model's only nonlinearity is the reset's saturation, which lets more of a large pulse through and raises the gain with charge by 2 to 3%. At tt_1v20_27c and ss_1v08_0c that is close to what the transistors do, and the model's INL and 10 fC peak agree with theirs to within 0.05 points and 0.7%. At ff_1v32_70c the transistors' gain rises with charge inside the amplifier as well, from 14.7 mV/fC at 0.5 fC to 16.1 mV/fC at 10 fC, which the model does not hold. There the model reads the INL at less than half the transistors' figure and the 10 fC peak 4.7% low, which is a miss of the model:
+The model's only nonlinearity is the reset's saturation, which lets more of a large pulse through and raises the gain with charge by about 2%. At ss_1v08_0c that is close to what the transistors do, and the model's INL and 10 fC peak agree with theirs to within 0.01 points and 0.5%. At tt_1v20_27c and more at ff_1v32_70c the transistors' gain rises with charge inside the amplifier as well, from 16.16 mV/fC at 0.5 fC to 17.02 mV/fC at 10 fC at ff, which the model does not hold. There the model reads the INL at half the transistors' figure and the 10 fC peak 2.5% low, which is a miss of the model:
 
 | Corner | INL, model / transistors | peak at 10 fC, model / transistors |
 |---|---|---|
-| tt_1v20_27c | 0.17% / 0.18% | 160.1 / 161.2 mV |
-| ss_1v08_0c | 0.14% / 0.09% | 154.9 / 154.9 mV |
-| ff_1v32_70c | 0.23% / 0.61% | 153.7 / 161.2 mV |
+| tt_1v20_27c | 0.15% / 0.22% | 169.9 / 171.7 mV |
+| ss_1v08_0c | 0.13% / 0.14% | 169.1 / 169.9 mV |
+| ff_1v32_70c | 0.19% / 0.39% | 166.0 / 170.2 mV |
 
-The transistors' figures come from the linearity bench (seven charges from 0.5 to 10 fC), `signoff sim signoff/moolark.toml linearity --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 2 --out build/sim_lin` of 2026-12-25 on the same netlists (about 3 minutes a corner on one core). The model is fitted at 2 fC, and its linearity record does not stand in for that bench.
+The transistors' figures come from the linearity bench (seven charges from 0.5 to 10 fC) of the sign-off run of CI on 2026-12-27 (`bash .ci/run` on a clean clone of commit ee060fc), on the same netlists. The model is fitted at 2 fC, and its linearity record does not stand in for that bench.
 
 ### Noise spectrum
 
@@ -97,9 +97,9 @@ The transistors' figures come from the linearity bench (seven charges from 0.5 t
 
 | Corner | ENC 1 Hz to 1 GHz | ENC 1 kHz to 100 MHz | below 1 kHz alone | above 100 MHz alone | density at 1 Hz | peak density above 10 kHz |
 |---|---|---|---|---|---|---|
-| tt_1v20_27c | 160.6 e- | 160.2 e- | 10.5 e- | 2.3 e- | 10.0 uV/rtHz | 273 nV/rtHz at 661 kHz |
-| ss_1v08_0c | 145.0 e- | 144.6 e- | 10.5 e- | 1.9 e- | 9.7 uV/rtHz | 259 nV/rtHz at 550 kHz |
-| ff_1v32_70c | 191.4 e- | 191.1 e- | 11.5 e- | 2.9 e- | 10.5 uV/rtHz | 290 nV/rtHz at 794 kHz |
+| tt_1v20_27c | 138.8 e- | 138.5 e- | 9.7 e- | 2.5 e- | 9.9 uV/rtHz | 252 nV/rtHz at 575 kHz |
+| ss_1v08_0c | 121.9 e- | 121.5 e- | 9.5 e- | 2.0 e- | 9.6 uV/rtHz | 241 nV/rtHz at 457 kHz |
+| ff_1v32_70c | 163.7 e- | 163.4 e- | 10.5 e- | 3.0 e- | 10.4 uV/rtHz | 268 nV/rtHz at 724 kHz |
 
 The band of the noise bench (1 kHz to 100 MHz) holds all but 0.4 e- of the ENC. Below 1 kHz the output noise is the OTA's flicker, which passes the shaper with a gain of one and moves the baseline slowly. Note that the fit saw only 1 kHz to 100 MHz, so the spectrum outside it is the fitted terms extended.
 
@@ -109,20 +109,20 @@ The band of the noise bench (1 kHz to 100 MHz) holds all but 0.4 e- of the ENC. 
 
 | Corner | 20 kHz | 50 kHz | 100 kHz | 200 kHz | 500 kHz | 1 MHz | reset limit |
 |---|---|---|---|---|---|---|---|
-| tt_1v20_27c | +0.7 ± 1.3% | +2.0 ± 2.4% | +3.0 ± 3.0% | +7.9 ± 4.7% | +28 ± 8% | +61 ± 11% | 130 kHz |
-| ss_1v08_0c | +0.8 ± 1.5% | +2.3 ± 2.6% | +3.5 ± 3.3% | +10.3 ± 5.3% | +33 ± 9% | +71 ± 12% | 94 kHz |
-| ff_1v32_70c | +0.6 ± 1.0% | +1.7 ± 2.3% | +2.7 ± 2.8% | +5.2 ± 4.1% | +22 ± 8% | +51 ± 11% | 207 kHz |
+| tt_1v20_27c | +0.7 ± 1.2% | +1.9 ± 2.4% | +3.0 ± 3.0% | +7.7 ± 4.6% | +27 ± 8% | +59 ± 11% | 122 kHz |
+| ss_1v08_0c | +0.8 ± 1.4% | +2.2 ± 2.5% | +3.3 ± 3.2% | +9.7 ± 5.1% | +32 ± 9% | +68 ± 12% | 95 kHz |
+| ff_1v32_70c | +0.6 ± 1.0% | +1.7 ± 2.2% | +2.7 ± 2.8% | +5.2 ± 4.0% | +21 ± 8% | +49 ± 10% | 182 kHz |
 
 The rate at which a draw's shift first passes 1% (interpolated on log rate, 20 kHz where the lowest rate already passes it):
 
 | Corner | seed 2026 | 2027 | 2028 | 2029 | 2030 | mean ± sigma |
 |---|---|---|---|---|---|---|
-| tt_1v20_27c | 127 kHz | 67 kHz | 20 kHz | 25 kHz | 33 kHz | 54 ± 45 kHz |
-| ss_1v08_0c | 108 kHz | 57 kHz | 20 kHz | 22 kHz | 31 kHz | 48 ± 37 kHz |
-| ff_1v32_70c | 213 kHz | 74 kHz | 20 kHz | 28 kHz | 39 kHz | 75 ± 80 kHz |
+| tt_1v20_27c | 129 kHz | 70 kHz | 20 kHz | 26 kHz | 34 kHz | 56 ± 45 kHz |
+| ss_1v08_0c | 109 kHz | 59 kHz | 20 kHz | 23 kHz | 32 kHz | 49 ± 37 kHz |
+| ff_1v32_70c | 214 kHz | 77 kHz | 20 kHz | 30 kHz | 42 kHz | 76 ± 80 kHz |
 
-The mean peak of 200 hits is set by the few pairs that land within a peaking time of each other, where the second hit rides on the first and reads high. Seed 2026, the only draw of the first record, has few such pairs and gave 127 kHz at tt_1v20_27c. The other draws pass 1% at 20 to 67 kHz, so with 200 hits the rate is known only to within a factor of several. The reset limit is the rate at which the hits' mean current reaches the reset's saturation current, i_reset / 2 fC. Above it the model's CSA output climbs for as long as the hits last, and the shaper output's baseline moves with the slope, which is the large shift at 200 kHz and beyond. The transistors' CSA would stop at a rail there instead, so the model says only that the channel cannot take 2 fC hits at that rate.
+The mean peak of 200 hits is set by the few pairs that land within a peaking time of each other, where the second hit rides on the first and reads high. Seed 2026, the only draw of the first record, has few such pairs and gave 129 kHz at tt_1v20_27c. The other draws pass 1% at 20 to 70 kHz, so with 200 hits the rate is known only to within a factor of several. The reset limit is the rate at which the hits' mean current reaches the reset's saturation current, i_reset / 2 fC. Above it the model's CSA output climbs for as long as the hits last, and the shaper output's baseline moves with the slope, which is the large shift at 200 kHz and beyond. The transistors' CSA would stop at a rail there instead, so the model says only that the channel cannot take 2 fC hits at that rate.
 
 ## Planted fault
 
-`tests/faults/shaper_input_capacitor_size.patch` draws the shaper's input capacitor C1 at the size of its feedback capacitor C2, a slip between two lines of the same schematic. The shaper's gain C1/C2 falls from 3.5 to 1 and R1 C1 from 130 to 37 ns. In the model bench at tt_1v20_27c on a patched copy (2026-12-25) the fitted shaper gain fell from 2.85 to 1.46 and tau_shaper from 154 to 86 ns, the 2 fC peak from 31.7 to 15.3 mV and the ENC from 160 to 212 e- (transistors). The model followed the faulty shaper to within 0.30% of the transistors' peak, so the bench's own row, model_agreement, is met, and the fault shows in its fitted figures. The noise bench on the patched copy gave 212.4 e- at tt_1v20_27c, 194.4 e- at ss_1v08_0c and 248.0 e- at ff_1v32_70c (`signoff sim signoff/moolark.toml noise --corner C --samples 0`, one corner a run, 2026-12-25). The fault therefore fails the enc row at tt_1v20_27c and ff_1v32_70c, which is its entry in `signoff/moolark.toml`. Note that at ss_1v08_0c the patched channel meets the row. On the clean netlists the same bench gave 161.0 e- at tt_1v20_27c and 189.7 e- at ff_1v32_70c (`signoff sim signoff/moolark.toml noise --corner ff_1v32_70c --samples 0 --out build/sim_noise_ff` and the same at tt_1v20_27c, 2026-12-25), so without the fault the row is met at both.
+`tests/faults/shaper_input_capacitor_size.patch` draws the shaper's input capacitor C1 at the size of its feedback capacitor C2, a slip between two lines of the same schematic. The shaper's gain C1/C2 falls from 4.0 to 1 and R1 C1 from 130 to about 33 ns. In the model bench at tt_1v20_27c on a patched clone of commit ee060fc (`signoff sim signoff/moolark.toml model --corner tt_1v20_27c --samples 0`, 2026-12-27) the fitted shaper gain fell from 3.26 to 1.54 and tau_shaper from 154 to 82 ns, the transistors' 2 fC peak from 33.65 to 14.74 mV and their ENC from 137.9 to 196.0 e-. The model followed the faulty shaper to within 0.62% of the transistors' peak, so the bench's own row, model_agreement, is met, and the fault shows in its fitted figures. The noise bench on the same patched clone gave 196.6 e- at tt_1v20_27c, 175.3 e- at ss_1v08_0c and 228.2 e- at ff_1v32_70c (`signoff sim signoff/moolark.toml noise --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 2`, 2026-12-27). The fault therefore fails the enc row at ff_1v32_70c, which is its entry in `signoff/moolark.toml`. Note that at tt_1v20_27c and ss_1v08_0c the patched channel meets the row, at tt by 3.4 e-. On the clean netlists the noise bench of the sign-off run gives 138.5 e- at tt_1v20_27c, 121.5 e- at ss_1v08_0c and 162.8 e- at ff_1v32_70c (CI of commit ee060fc, 2026-12-27), so without the fault the row is met at every corner.
