@@ -41,7 +41,7 @@ The threshold's spread over the channels is then the trim's residual (under one 
 
 The threshold node VTH is held by the buffer's output stage, a sink with a small pull-up, because VTH only ever takes current in. The trim units steer into VREF' (through R_th, lowering VTH) or straight into VTH, so the buffer's load is the same at every code, and during calibration ITHR is steered straight into VTH for the same reason. Every nMOS copy is cascoded from a stacked IBIAS diode, because the kit's nMOS current rises about 20% from 0.16 to 0.5 V of VDS at these densities. The comparator has separate bias lines for its tail, its output stage and the buffer, because a shared line let each decision move VTH by up to 1.6 mV.
 
-The disc bench (`benches/disc.sp`) runs the discriminator with the shaper and the bias cell as its source, a bench stand-in for the CSA's step, and the controller's input on HIT. It finds the trim by a six-step operating-point search with bench offsets of 0 and plus and minus 4 mV at the disc's input, measures the trip point with a servo, sweeps the trim transfer over all 64 codes, and times HIT for 2 fC. Its rows (disc_...) are the project's own. From `signoff sim signoff/moolark.toml disc --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 2` of 2026-12-25 (schematic):
+The disc bench (`benches/disc.sp`) runs the discriminator with the shaper and the bias cell as its source, a bench stand-in for the CSA's step, and the controller's input on HIT. It finds the trim by a six-step operating-point search with bench offsets of 0 and plus and minus 4 mV at the disc's input, measures the trip point with a servo, sweeps the trim transfer over all 64 codes, and times HIT for 2 fC. Its rows (disc_...) are the project's own. From `signoff sim signoff/moolark.toml disc --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 2` of 2026-12-25 (schematic), except the delay, which is from the disc bench of the CI run of 2026-12-27 (commit ee060fc), after the shaper's gain C1/C2 went from 3.5 to 4.0. That run gives the same figures as the table for every other row that it prints (trip point after trim, threshold, trim step, range, decision time and supply current):
 
 | Figure | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|
@@ -52,7 +52,7 @@ The disc bench (`benches/disc.sp`) runs the discriminator with the shaper and th
 | trim step | 0.498 mV | 0.516 mV | 0.491 mV |
 | smallest and largest step | 0.999, 1.001 LSB | 0.989, 1.006 LSB | 0.999, 1.001 LSB |
 | range from code 32, up and down | 15.4, 15.9 mV | 16.0, 16.5 mV | 15.2, 15.7 mV |
-| delay at 2 fC, OUT at the threshold to HIT at half VDD | 72.7 ns | 78.1 ns | 67.1 ns |
+| delay at 2 fC, OUT at the threshold to HIT at half VDD | 67.5 ns | 72.9 ns | 62.4 ns |
 | HIT after a move to 0.25 LSB past the trip point | 666 ns | 684 ns | 622 ns |
 | supply current, IBIAS and ITHR included | 2.62 uA | 2.47 uA | 2.89 uA |
 
@@ -109,7 +109,7 @@ The thresholds were read at the end of the run; the drift from 15 us after DONE 
 
 ### 64-channel column (`make column-full`)
 
-`make column-full` at tt_1v20_27c, started on 2026-12-26 from a clone of commit 02e1233, took 8484 s (2 h 21 min) for the four quarters of 16 channels run side by side on four cores, which shared the eight-core machine with other runs for most of that time. The quarter benches ran at a relative tolerance of 1e-3 with trtol 1, the settings that the four-channel bench has since left for the stops that they caused, and three of the four quarters stopped with "timestep too small":
+`make column-full` at tt_1v20_27c, started on 2026-12-26 from a clone of commit 02e1233 (the earlier design, with the 20u/1u input nMOS and every channel's hits at the same instant; it has not been run since), took 8484 s (2 h 21 min) for the four quarters of 16 channels run side by side on four cores, which shared the eight-core machine with other runs for most of that time. The quarter benches ran at a relative tolerance of 1e-3 with trtol 1, the settings that the four-channel bench has since left for the stops that they caused, and three of the four quarters stopped with "timestep too small":
 
 | Quarter | Channels | Run | Figures (`make column-retake`, with the ctl of this commit, from the waveforms that each run wrote) |
 |---|---|---|---|

@@ -72,11 +72,11 @@ What a hit reads early is a different figure from the baseline's error, because 
 
 | Corner | 2 fC at 30 us | at DONE + 0.2 us | at DONE + 1 us | at DONE + 5 us |
 |---|---|---|---|---|
-| tt_1v20_27c | 31.77 mV | -0.5% | -0.3% | +0.07% |
-| ss_1v08_0c | 30.80 mV | +1.2% | +0.4% | +0.09% |
-| ff_1v32_70c | 30.30 mV | -7.3% | -4.5% | -0.3% |
+| tt_1v20_27c | 33.82 mV | -0.5% | -0.2% | +0.08% |
+| ss_1v08_0c | 33.69 mV | +3.2% | +1.2% | -0.09% |
+| ff_1v32_70c | 32.93 mV | -5.6% | -3.0% | +0.45% |
 
-At ff_1v32_70c an early hit reads low although the baseline there sits high, by 2.5% of a 2 fC peak at DONE + 1 us, so the two errors must not be added. A system that must read the first hit after calibration within 1% should wait 5 us after DONE at the fast corner. The design review (Review of the first landing, R3) asks for the channel to be ready at DONE or for the time to be stated here.
+At ff_1v32_70c an early hit reads low although the baseline there sits high, by 2.4% of a 2 fC peak at DONE + 1 us, and at ss_1v08_0c it reads high although the baseline sits low, so the two errors must not be added. A system that must read the first hit after calibration within 1% should wait 5 us after DONE. The design review (Review of the first landing, R3) asks for the channel to be ready at DONE or for the time to be stated here.
 
 ## Electrical characteristics
 
@@ -112,7 +112,7 @@ The 1 fC gain of the noise bench is 16.7 mV/fC at tt_1v20_27c, 16.7 at ss_1v08_0
 
 ## Figures for a photon-counting pixel
 
-These figures answer what a pixel designer asks of the channel beside the specification's rows. Each comes from a study bench in signoff/moolark.toml, run on the extracted CSA with the bias as it now stands (cascode reference resistor Rcn of 55 kOhm), at the three corners. The runs are listed at the end of this page.
+These figures answer what a pixel designer asks of the channel beside the specification's rows. Each comes from a study bench in signoff/moolark.toml, run on the extracted CSA with the circuits as committed in ee060fc, at the three corners. The runs are listed at the end of this page.
 
 ### Return to baseline and pile-up
 
@@ -120,19 +120,19 @@ After a hit the CSA output returns at the reset's saturation current, and the sh
 
 | Corner | OUT within 1% of a 2 fC peak, after 2 fC | after 10 fC | CSA output within 1 mV, after 2 fC | after 10 fC |
 |---|---|---|---|---|
-| tt_1v20_27c | 12.6 us | 32.8 us | 16.9 us | 37.0 us |
-| ss_1v08_0c | 16.1 us | 44.2 us | 22.7 us | 50.4 us |
-| ff_1v32_70c | 9.3 us | 22.1 us | 11.8 us | 24.4 us |
+| tt_1v20_27c | 12.7 us | 32.5 us | 17.1 us | 36.8 us |
+| ss_1v08_0c | 15.7 us | 42.2 us | 21.8 us | 47.9 us |
+| ff_1v32_70c | 9.5 us | 22.3 us | 12.0 us | 24.6 us |
 
 The pileup bench (run S) sends trains of eight 2 fC hits at a steady rate (20, 50, 100, 200 and 500 kHz) and reads the eighth peak from the quiet baseline, as a fixed threshold would see it, against the first peak of the slowest train, which has nothing before it. The peak falls at high rates because each hit lands in the undershoot of the ones before. The rate at which it first falls by 1% is interpolated between the sweep points (python3 -m moolark.post pileup).
 
 | Corner | 8th peak against a lone hit at 50 kHz | at 100 kHz | at 200 kHz | Rate for a 1% shift |
 |---|---|---|---|---|
-| tt_1v20_27c | -0.14% | -1.7% | -5.8% | 78 kHz |
-| ss_1v08_0c | -0.45% | -3.0% | -5.9% | 61 kHz |
-| ff_1v32_70c | -0.01% | -0.28% | -1.6% | 153 kHz |
+| tt_1v20_27c | -0.15% | -1.7% | -5.3% | 78 kHz |
+PILEUP_SS_ROW
+| ff_1v32_70c | -0.02% | -0.62% | -3.4% | 114 kHz |
 
-Note that these are regular trains of eight hits. Hits that arrive at random, at the same mean rate, were not simulated on the transistor channel. The channel model's record of pile-up (Channel model, section Pile-up, run M) sends 200 hits at Poisson times through the Verilog-A model, once for each of five seeds. The mean peak of such a draw is set by the few pairs that land within a peaking time of each other, so the rate at which it first moves by 1% spreads widely from draw to draw: 20 to 127 kHz at tt_1v20_27c (mean 54 kHz, sigma 45 kHz), 20 to 108 kHz at ss_1v08_0c (48 ± 37 kHz) and 20 to 213 kHz at ff_1v32_70c (75 ± 80 kHz), where 20 kHz, the lowest rate of the record, means that the draw had already moved by 1% there. At 20 kHz the mean over the five draws is +0.7 ± 1.3% at tt_1v20_27c. These figures come from the model, not the transistors.
+Note that these are regular trains of eight hits. Hits that arrive at random, at the same mean rate, were not simulated on the transistor channel. The channel model's record of pile-up (Channel model, section Pile-up, run M) sends 200 hits at Poisson times through the Verilog-A model, once for each of five seeds. The mean peak of such a draw is set by the few pairs that land within a peaking time of each other, so the rate at which it first moves by 1% spreads widely from draw to draw: 20 to 129 kHz at tt_1v20_27c (mean 56 kHz, sigma 45 kHz), 20 to 109 kHz at ss_1v08_0c (49 ± 37 kHz) and 20 to 214 kHz at ff_1v32_70c (76 ± 80 kHz), where 20 kHz, the lowest rate of the record, means that the draw had already moved by 1% there. At 20 kHz the mean over the five draws is +0.7 ± 1.2% at tt_1v20_27c. These figures come from the model, not the transistors.
 
 ### Sensor leakage
 
@@ -140,11 +140,11 @@ The reset carries the sensor's leakage and the input nMOS's gate current in its 
 
 | Corner | 2 fC reads within 1% up to | Reading at 300 pA against 100 pA | Reading breaks down between |
 |---|---|---|---|
-| tt_1v20_27c | 289 pA | +1.1% | 0.5 and 0.7 nA |
-| ss_1v08_0c | 279 pA | +1.1% | 0.3 and 0.5 nA |
-| ff_1v32_70c | 174 pA | +2.7% | 0.7 and 1 nA |
+| tt_1v20_27c | 288 pA | +1.1% | 0.5 and 0.7 nA |
+| ss_1v08_0c | 262 pA | +1.3% | 0.3 and 0.5 nA |
+| ff_1v32_70c | 247 pA | +1.4% | 1 and 2 nA |
 
-The reading rises with leakage. We put this down to the reset's drain-source voltage, which grows with its current and lifts the CSA output's rest level, although the bench does not print that level. A pixel whose sensor leaks more than about 170 pA can therefore read more than 1% high, and above 0.3 to 0.7 nA, depending on the corner, the channel does not work.
+The reading rises with leakage. We put this down to the reset's drain-source voltage, which grows with its current and lifts the CSA output's rest level, although the bench does not print that level. A pixel whose sensor leaks more than about 250 pA can therefore read more than 1% high, and above 0.3 to 2 nA, depending on the corner, the channel does not work.
 
 ### Gain and ENC against the sensor capacitance
 
@@ -152,11 +152,11 @@ The noise bench was run at 0.5, 1 and 2 pF (run S). The gain is the 1 fC peak at
 
 | Corner | Gain at 0.5 / 1 / 2 pF, mV/fC | ENC at 0.5 / 1 / 2 pF, e- rms | ENC slope, e-/pF |
 |---|---|---|---|
-| tt_1v20_27c | 17.0 / 15.7 / 13.7 | 121 / 161 / 251 | 87 |
-| ss_1v08_0c | 16.3 / 15.3 / 13.6 | 111 / 145 / 223 | 75 |
-| ff_1v32_70c | 16.7 / 14.8 / 12.1 | 139 / 190 / 299 | 107 |
+| tt_1v20_27c | 18.0 / 16.7 / 14.7 | 114 / 139 / 195 | 54 |
+| ss_1v08_0c | 17.6 / 16.7 / 15.1 | 103 / 122 / 165 | 42 |
+| ff_1v32_70c | 17.8 / 16.2 / 13.8 | 131 / 163 / 234 | 69 |
 
-The CSA's share of the output noise power grows from 60 to 66% at 0.5 pF to 86 to 87% at 2 pF, as expected for series noise, while the shaper's resistors and OTA make up most of the rest. The gain falls with the sensor capacitance because the amplifier's loop gain in band falls with it (at ff_1v32_70c with 2 pF the CSA loop gain at 1 MHz is 1.8 dB, stability bench of the sign-off run SO). With 2 pF the ENC is above 200 e- at every corner. The specification's limit applies to the 1 pF sensor.
+The CSA's share of the output noise power grows from 51 to 57% at 0.5 pF to 75 to 77% at 2 pF, as expected for series noise, while the shaper's resistors and OTA make up most of the rest. The gain falls with the sensor capacitance because the amplifier's loop gain in band falls with it (at ff_1v32_70c with 2 pF the CSA loop gain at 1 MHz is 1.9 dB, stability bench of the sign-off run SO). With 2 pF the ENC is above 200 e- at ff_1v32_70c and within it at tt_1v20_27c and ss_1v08_0c. The specification's limit applies to the 1 pF sensor.
 
 ### Power of each block after calibration
 
@@ -166,13 +166,13 @@ The power bench (run S) feeds each block from its own supply, trims the channel,
 |---|---|---|---|
 | CSA core | 54.4 | 45.6 | 62.3 |
 | shaper | 22.1 | 16.4 | 28.3 |
-| bias | 16.8 | 13.5 | 20.5 |
+| bias | 20.2 | 16.2 | 24.6 |
 | trim DAC string | 13.3 | 10.3 | 16.6 |
 | comparator, latch cleared | 0.0008 | 0.0001 | 0.028 |
-| kit gates | 0.0018 | 0.0002 | 0.054 |
-| total | 106.5 | 85.7 | 127.8 |
+| kit gates | 0.0016 | 0.0002 | 0.053 |
+| total | 109.9 | 88.4 | 131.9 |
 
-The total is within 1% of the channel bench's power (106.9 uW at tt_1v20_27c), which also counts the logic's pin buffers and averages over another window.
+The total is within 1% of the channel bench's power (110.2 uW at tt_1v20_27c, run SO), which also counts the logic's pin buffers and averages over another window. The bias includes the nMOS cascode's own 2 uA reference branch.
 
 ## Plots
 
@@ -188,14 +188,14 @@ The total is within 1% of the channel bench's power (106.9 uW at tt_1v20_27c), w
 
 ## Runs
 
-Every run below was made on 2026-12-25 at the three corners tt_1v20_27c, ss_1v08_0c and ff_1v32_70c, with the CSA as its extracted layout and the other cells as schematics, unless the run says otherwise.
+Every run below was made on 2026-12-27 at the three corners tt_1v20_27c, ss_1v08_0c and ff_1v32_70c, on the circuits as committed in ee060fc (input nMOS 200u/0.13u in weak inversion, shaper gain C1/C2 of 4.0), with the CSA as its extracted layout and the other cells as schematics, unless the run says otherwise. The machine ran several of them side by side, with more runs than cores.
 
-| Run | Command | Design |
-|---|---|---|
-| P | `make plots`, which runs `signoff sim signoff/moolark.toml BENCH --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j N --out build/plots/BENCH` for the pulse, linearity, noise, stability and channel benches (N is SIGNOFF_JOBS, 2 by default and 1 in these runs) | bias with Rcn at 55 kOhm |
-| S | `make studies`, which runs the same command into build/studies/BENCH for the baseline_return, pileup, leakage, power and pseudo benches, and the noise bench with `--at cdet=0.5p,1p,2p` into build/studies/noise_cdet | bias with Rcn at 55 kOhm |
-| E | the early-hit study of `make studies`, `signoff sim signoff/moolark.toml channel --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 --at tq=12.7u,13.5u,17.5u,30u -j 2 --out build/studies/early_hit` (25 minutes on two cores) | bias with Rcn at 55 kOhm, shaper with its feedback switch |
-| M | `make model-run model-pileup`, the model fitted at each corner and its pile-up record over five seeds (Channel model, sections Fit and Pile-up) | bias with Rcn at 55 kOhm, shaper with its feedback switch |
-| SO | the sign-off run, `signoff run signoff/moolark.toml -j 6` (what `make signoff` runs, on six cores), with 10 mismatch samples at tt_1v20_27c for the shared-node row; last line `SIGNOFF PASS moolark: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` | bias with Rcn at 55 kOhm |
+| Run | Command |
+|---|---|
+| P | `make plots SIGNOFF_JOBS=3`, which runs `signoff sim signoff/moolark.toml BENCH --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 3 --out build/plots/BENCH` for the pulse, linearity, noise, stability and channel benches |
+| S | the study runs of `make studies`, `signoff sim signoff/moolark.toml BENCH --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 2 --out build/studies/BENCH` for the baseline_return, pileup, leakage, power and pseudo benches, and the noise bench with `--at cdet=0.5p,1p,2p -j 3` into build/studies/noise_cdet. The baseline_return and pileup runs at ss_1v08_0c passed signoff's 30-minute time-out beside the other runs and were run again with fewer beside them, `signoff sim signoff/moolark.toml BENCH --corner ss_1v08_0c --samples 0 -j 1 --out build/studies_ss/BENCH`: baseline_return finished in 1767 s, and pileup passed the time-out again, so it ran a third time from a scratch configuration that includes signoff/moolark.toml and triples every time-out (`patience = 3`) PILEUP_SS_RUN |
+| E | the early-hit study of `make studies`, `signoff sim signoff/moolark.toml channel --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 --at tq=12.7u,13.5u,17.5u,30u -j 2 --out build/studies/early_hit` |
+| M | `make model-run model-pileup`, the model fitted at each corner and its pile-up record over five seeds (Channel model, sections Fit and Pile-up) |
+| SO | the sign-off run of CI, `bash .ci/run` on a clean clone of commit ee060fc with an empty HOME, whose `make signoff` runs `signoff run signoff/moolark.toml`, with 10 mismatch samples at tt_1v20_27c for the shared-node row; last line `SIGNOFF OPEN moolark (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, open only on rows of the pending list (the input pMOS's inversion and the column logic's rows) |
 
 The runs' folders are not kept in the project. `make plots` and `make studies` remake them, and a run that is already there is not repeated.

@@ -24,7 +24,7 @@ The DAC string hangs from VDD through a pMOS diode (1u/0.13u at 10 uA) that has 
 
 ## Inversion of the inputs
 
-The inversion bench trims the channel by .op, opens the switches, and holds a copy of each input device at that device's own terminal voltages. It sweeps the copy's gate and takes gm/ID as d ln(ID)/dVGS. The ratio of gm/ID at the operating point to its peak over the sweep, the device's subthreshold maximum, gives the inversion coefficient through the EKV interpolation gm/ID = max * 2/(1 + sqrt(1 + 4 IC)). Weak inversion is an inversion coefficient below 0.1, where gm/ID is within about 8% of its maximum. From the sign-off run of CI on 2026-12-26 (extracted CSA):
+The inversion bench trims the channel by .op, opens the switches, and holds a copy of each input device at that device's own terminal voltages. It sweeps the copy's gate and takes gm/ID as d ln(ID)/dVGS. The ratio of gm/ID at the operating point to its peak over the sweep, the device's subthreshold maximum, gives the inversion coefficient through the EKV interpolation gm/ID = max * 2/(1 + sqrt(1 + 4 IC)). Weak inversion is an inversion coefficient below 0.1, where gm/ID is within about 8% of its maximum. From the sign-off run of CI on 2026-12-27 (`bash .ci/run` on a clean clone of commit ee060fc, extracted CSA):
 
 | Input device | Size | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|---|
