@@ -129,7 +129,7 @@ The pileup bench (run S) sends trains of eight 2 fC hits at a steady rate (20, 5
 | Corner | 8th peak against a lone hit at 50 kHz | at 100 kHz | at 200 kHz | Rate for a 1% shift |
 |---|---|---|---|---|
 | tt_1v20_27c | -0.15% | -1.7% | -5.3% | 78 kHz |
-PILEUP_SS_ROW
+| ss_1v08_0c | -0.42% | -2.7% | -5.4% | 63 kHz |
 | ff_1v32_70c | -0.02% | -0.62% | -3.4% | 114 kHz |
 
 Note that these are regular trains of eight hits. Hits that arrive at random, at the same mean rate, were not simulated on the transistor channel. The channel model's record of pile-up (Channel model, section Pile-up, run M) sends 200 hits at Poisson times through the Verilog-A model, once for each of five seeds. The mean peak of such a draw is set by the few pairs that land within a peaking time of each other, so the rate at which it first moves by 1% spreads widely from draw to draw: 20 to 129 kHz at tt_1v20_27c (mean 56 kHz, sigma 45 kHz), 20 to 109 kHz at ss_1v08_0c (49 ± 37 kHz) and 20 to 214 kHz at ff_1v32_70c (76 ± 80 kHz), where 20 kHz, the lowest rate of the record, means that the draw had already moved by 1% there. At 20 kHz the mean over the five draws is +0.7 ± 1.2% at tt_1v20_27c. These figures come from the model, not the transistors.
@@ -193,7 +193,7 @@ Every run below was made on 2026-12-27 at the three corners tt_1v20_27c, ss_1v08
 | Run | Command |
 |---|---|
 | P | `make plots SIGNOFF_JOBS=3`, which runs `signoff sim signoff/moolark.toml BENCH --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 3 --out build/plots/BENCH` for the pulse, linearity, noise, stability and channel benches |
-| S | the study runs of `make studies`, `signoff sim signoff/moolark.toml BENCH --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 2 --out build/studies/BENCH` for the baseline_return, pileup, leakage, power and pseudo benches, and the noise bench with `--at cdet=0.5p,1p,2p -j 3` into build/studies/noise_cdet. The baseline_return and pileup runs at ss_1v08_0c passed signoff's 30-minute time-out beside the other runs and were run again with fewer beside them, `signoff sim signoff/moolark.toml BENCH --corner ss_1v08_0c --samples 0 -j 1 --out build/studies_ss/BENCH`: baseline_return finished in 1767 s, and pileup passed the time-out again, so it ran a third time from a scratch configuration that includes signoff/moolark.toml and triples every time-out (`patience = 3`) PILEUP_SS_RUN |
+| S | the study runs of `make studies`, `signoff sim signoff/moolark.toml BENCH --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 2 --out build/studies/BENCH` for the baseline_return, pileup, leakage, power and pseudo benches, and the noise bench with `--at cdet=0.5p,1p,2p -j 3` into build/studies/noise_cdet. The baseline_return and pileup runs at ss_1v08_0c passed signoff's 30-minute time-out beside the other runs and were run again with fewer beside them, `signoff sim signoff/moolark.toml BENCH --corner ss_1v08_0c --samples 0 -j 1 --out build/studies_ss/BENCH`: baseline_return finished in 1767 s, and pileup passed the time-out again, so it ran a third time from a scratch configuration that includes signoff/moolark.toml and triples every time-out (`patience = 3`), where it finished in 2973 s alone on the machine |
 | E | the early-hit study of `make studies`, `signoff sim signoff/moolark.toml channel --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 --at tq=12.7u,13.5u,17.5u,30u -j 2 --out build/studies/early_hit` |
 | M | `make model-run model-pileup`, the model fitted at each corner and its pile-up record over five seeds (Channel model, sections Fit and Pile-up) |
 | SO | the sign-off run of CI, `bash .ci/run` on a clean clone of commit ee060fc with an empty HOME, whose `make signoff` runs `signoff run signoff/moolark.toml`, with 10 mismatch samples at tt_1v20_27c for the shared-node row; last line `SIGNOFF OPEN moolark (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, open only on rows of the pending list (the input pMOS's inversion and the column logic's rows) |
