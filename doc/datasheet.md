@@ -193,7 +193,7 @@ Every run below was made on 2026-12-27 at the three corners tt_1v20_27c, ss_1v08
 | Run | Command |
 |---|---|
 | P | `make plots SIGNOFF_JOBS=3`, which runs `signoff sim signoff/moolark.toml BENCH --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 3 --out build/plots/BENCH` for the pulse, linearity, noise, stability and channel benches |
-| S | the study runs of `make studies`, `signoff sim signoff/moolark.toml BENCH --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 2 --out build/studies/BENCH` for the baseline_return, pileup, leakage, power and pseudo benches, and the noise bench with `--at cdet=0.5p,1p,2p -j 3` into build/studies/noise_cdet. The baseline_return and pileup runs at ss_1v08_0c passed signoff's 30-minute time-out beside the other runs and were run again with fewer beside them, `signoff sim signoff/moolark.toml BENCH --corner ss_1v08_0c --samples 0 -j 1 --out build/studies_ss/BENCH`: baseline_return finished in 1767 s, and pileup passed the time-out again, so it ran a third time from a scratch configuration that includes signoff/moolark.toml and triples every time-out (`patience = 3`), where it finished in 2973 s alone on the machine |
+| S | the study runs of `make studies`, `signoff sim signoff/moolark.toml BENCH --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 -j 2 --out build/studies/BENCH` for the baseline_return, pileup, leakage, power and pseudo benches, and the noise bench with `--at cdet=0.5p,1p,2p -j 3` into build/studies/noise_cdet. The baseline_return and pileup runs at ss_1v08_0c passed signoff's 30-minute time-out beside the other runs and were run again with fewer beside them, `signoff sim signoff/moolark.toml BENCH --corner ss_1v08_0c --samples 0 -j 1 --out build/studies_ss/BENCH`: baseline_return finished in 1767 s, and pileup passed the time-out again, so it ran a third time from a scratch configuration that includes signoff/moolark.toml and triples every time-out (`patience = 3`), where it finished in 2973 s, alone on the machine for all but its first minutes |
 | E | the early-hit study of `make studies`, `signoff sim signoff/moolark.toml channel --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_70c --samples 0 --at tq=12.7u,13.5u,17.5u,30u -j 2 --out build/studies/early_hit` |
 | M | `make model-run model-pileup`, the model fitted at each corner and its pile-up record over five seeds (Channel model, sections Fit and Pile-up) |
 | SO | the sign-off run of CI, `bash .ci/run` on a clean clone of commit ee060fc with an empty HOME, whose `make signoff` runs `signoff run signoff/moolark.toml`, with 10 mismatch samples at tt_1v20_27c for the shared-node row; last line `SIGNOFF OPEN moolark (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, open only on rows of the pending list (the input pMOS's inversion and the column logic's rows) |
